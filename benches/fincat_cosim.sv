@@ -1,0 +1,100 @@
+// Bench logic for the whole-circuit decks, run by ngspice's d_cosim through Icarus.
+// It holds the product controller (rtl/fincat_ctrl.sv) and the bench's own sequencer:
+// the enable pin, the sensor's x schedule, and a log line for each event, which
+// tools/sweep_figures.py reads. d_cosim maps one input vector and one output vector, MSB
+// first, onto the node lists of the deck's instance.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module fincat_cosim (
+    input  wire [3:0]  din,   // clk rst_n en cmp
+    output wire [18:0] dout   // sw[9:0] en_a en_cmd n_a[2:0] n_b[2:0] valid
+);
+    wire clk = din[3], rst_n = din[2], en = din[1], cmp = din[0];
+    wire [9:0]  sw;
+    wire        en_a, valid, cal_done, err, ovr;
+    wire [11:0] code, code_raw;
+
+    fincat_ctrl u_ctrl (
+        .clk(clk), .rst_n(rst_n), .en(en), .cmp(cmp), .sw(sw), .en_a(en_a), .code(code),
+        .code_raw(code_raw), .valid(valid), .cal_done(cal_done), .err(err), .ovr(ovr)
+    );
+
+    // ---- bench sequencer ----
+    // Enable at 1 us; drop it 5 us into the first conversion's A ramp (an abort, DR-2) and
+    // enable again 10 us later; then one conversion at each x of the schedule, the sensor
+    // stepped at each VALID, while both paths are held in reset (DR-3, DR-7).
+    // x = xq / 4: +0.5, +0.5, -0.5, -0.25, 0, +0.25.
+    localparam int N_CODES = 6;
+    function automatic logic signed [2:0] XQ(input logic [31:0] i);
+        case (i)
+            0, 1:    return 3'sd2;
+            2:       return -3'sd2;
+            3:       return -3'sd1;
+            4:       return 3'sd0;
+            default: return 3'sd1;
+        endcase
+    endfunction
+
+    // Bench time counts the clock's rising edges from the start (10 ns each at 100 MHz); the
+    // bench logic has no delays of its own, so it runs event by event in any simulator.
+    localparam int PERIOD_NS = 10;
+    localparam int ENABLE_AT = 100;       // 1 us
+    localparam int ABORT_AFTER = 500;     // 5 us into the first conversion's A ramp
+    localparam int OFF_FOR = 1000;        // 10 us with EN low
+
+    reg [31:0] cyc = '0;
+    reg        en_cmd = 1'b0;
+    reg [1:0]  stage = 2'd0;        // 0: before enable, 1: first enable, 2: off, 3: second
+    reg [31:0] mark = '0;
+    reg [31:0] k = '0;              // conversions given since the second enable
+    reg signed [2:0] xq = XQ(0);
+    reg        sw_rx_q = 1'b1;
+
+    wire [31:0] t_ns = cyc * PERIOD_NS;
+
+    always @(posedge clk) begin
+        cyc <= cyc + 1;
+        sw_rx_q <= sw[9];
+        case (stage)
+            2'd0: if (cyc == ENABLE_AT) begin
+                en_cmd <= 1'b1; stage <= 2'd1;
+                $display("fincat_bench: enable t_ns=%0d", t_ns);
+            end
+            2'd1: begin
+                // the first conversion's A ramp: calibration done, path A and sensor A
+                // selected, its reset just released
+                if (mark == 0 && cal_done && sw[5] && sw[3] && sw_rx_q && !sw[9]) mark <= cyc;
+                if (mark != 0 && cyc == mark + ABORT_AFTER) begin
+                    en_cmd <= 1'b0; stage <= 2'd2; mark <= cyc;
+                    $display("fincat_bench: abort t_ns=%0d", t_ns);
+                end
+            end
+            2'd2: if (cyc == mark + OFF_FOR) begin
+                en_cmd <= 1'b1; stage <= 2'd3;
+                $display("fincat_bench: enable t_ns=%0d", t_ns);
+            end
+            default: if (valid && k < N_CODES) begin
+                $display("fincat_bench: code k=%0d t_ns=%0d xq=%0d code=%0d raw=%0d err=%0b cal_done=%0b",
+                         k, t_ns, xq, $signed(code), $signed(code_raw), err, cal_done);
+                k <= k + 1;
+                if (k + 1 < N_CODES) xq <= XQ(k + 1);
+                else begin
+                    en_cmd <= 1'b0;
+                    $display("fincat_bench: done t_ns=%0d", t_ns);
+                end
+            end
+        endcase
+        // each crossing as the controller stores it, in half periods (cal 1, cal 2, conversion)
+        if (u_ctrl.state == u_ctrl.S_RAMP && (u_ctrl.cmp_seen || u_ctrl.timeout))
+            $display("fincat_bench: ramp t_ns=%0d phase=%0d path=%s hp=%0d timeout=%0b",
+                     t_ns, u_ctrl.phase, u_ctrl.path_b ? "B" : "A", u_ctrl.t_cross, u_ctrl.timeout);
+    end
+
+    // The sensor's capacitances in 0.5 pF steps above 1 pF: Ca = 2 pF (1 + x), Cb = 2 pF (1 - x).
+    wire [2:0] n_a = 3'(xq + 3'sd2);
+    wire [2:0] n_b = 3'(3'sd2 - xq);
+    assign dout = {sw, en_a, en_cmd, n_a, n_b, valid};
+endmodule
+
+`default_nettype wire

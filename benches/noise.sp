@@ -1,0 +1,104 @@
+FINCAT noise: .noise of the ramp current and of the comparator, for the estimate of N's noise
+* ngspice has no periodic noise analysis: tools/noise_estimate.py (the post) turns these
+* spectra into the noise of N per conversion and the frozen calibration noise (DR-4 to DR-6).
+* Part 1, the ramp: the four blocks wired as in fincat_core, the ramp node X held at 0.2 V
+*   by a source; the noise current into X from the whole core (the bias splitter's leg, the
+*   mirror, the switches, the comparator's input) through a noiseless current sense.
+*   With PA closed (cal 2, path A) an AC point gives the node's capacitance Cp.
+* Part 2, the comparator at its trip point, fed by its own bias splitter: input-referred
+*   noise from a .noise run at the trip point found by two DC sweeps.
+* Part 3, the comparator's delay for a ramp of 25 mV/us (faster than any conversion's
+*   ramp, so the band 1/(2 td) is not too narrow), from a transient.
+.include ../spice/fincat_bias.spice
+.include ../spice/fincat_mirror.spice
+.include ../spice/fincat_switches.spice
+.include ../spice/fincat_comparator.spice
+
+Vavdd avdd 0 {vdd}
+Ven ena 0 {vdd}
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+Vvr vr_src 0 {vr}
+Rvr vr_src vr 10k
+Cvr vr 0 10p
+
+* ---- part 1: the ramp current into X ----
+Iref1 avdd iref1 {iref}
+Rref1 avdd iref1 100meg
+Xb1 avdd 0 iref1 ena ibr1 ibc1 ibk1 fincat_bias
+Xm1 avdd 0 ibr1 ibc1 x1 ena fincat_mirror
+Xs1 avdd 0 x1 pad1a pad1b lo lo lo lo hi lo lo lo lo lo fincat_switches
+Xc1 avdd 0 x1 vr ibk1 ena cmp1 fincat_comparator
+Cw_x1 x1 0 15f
+Cw_r1 ibr1 0 5f
+Cw_c1 ibc1 0 5f
+Cw_k1 ibk1 0 5f
+* the sensor sides, open (SA, SB off) as in cal 2
+Cp1a pad1a 0 0.5p
+Rp1a pad1a s1a 1k
+Cs1a s1a 0 2p
+Rl1a s1a 0 1g
+Cp1b pad1b 0 0.5p
+Rp1b pad1b s1b 1k
+Cs1b s1b 0 2p
+Rl1b s1b 0 1g
+Xl1 cmpb1 cmp1 avdd 0 sg13g2_buf_1
+Vx x1 0 dc 0.2 ac 1
+Hsense inoise 0 Vx 1
+Rsense inoise 0 1meg
+
+* ---- part 2: the comparator at its trip point ----
+Iref2 avdd iref2 {iref}
+Rref2 avdd iref2 100meg
+Xb2 avdd 0 iref2 ena ibr2 ibc2 ibk2 fincat_bias
+Rr2 avdd ibr2 1meg
+Rc2 avdd ibc2 1meg
+Xc2 avdd 0 inp2 vr ibk2 ena out2 fincat_comparator
+Xl2 outb2 out2 avdd 0 sg13g2_buf_1
+Vinp2 inp2 0 dc 0.4 ac 1
+
+* ---- part 3: the delay at 25 mV/us ----
+Iref3 avdd iref3 {iref}
+Rref3 avdd iref3 100meg
+Xb3 avdd 0 iref3 ena ibr3 ibc3 ibk3 fincat_bias
+Rr3 avdd ibr3 1meg
+Rc3 avdd ibc3 1meg
+Xc3 avdd 0 inp3 vr ibk3 ena out3 fincat_comparator
+Xl3 outb3 out3 avdd 0 sg13g2_buf_1
+Vinp3 inp3s 0 pwl(0 0.3 2u 0.3 10u 0.5)
+Rinp3 inp3s inp3 1k
+
+.control
+set num_threads=1
+* the ramp current and Cp (X with path A's node, as in cal 2)
+op
+let noise_i_ramp = abs(i(vx))
+print noise_i_ramp
+let vhalf = 0.5*v(avdd)
+set vh = $&vhalf
+ac lin 1 1meg 1meg
+let noise_cp = abs(imag(i(vx)))/(2*pi*1e6)
+print noise_cp
+noise v(inoise) Vx dec 20 1 1g
+setplot previous
+wrdata ramp_noise.txt onoise_spectrum
+* the comparator's trip point: a coarse sweep, then a fine one
+dc Vinp2 0.3 0.5 1m
+meas dc vtc when v(out2)=$vh rise=1
+let lo = vtc - 2m
+let hi = vtc + 2m
+dc Vinp2 $&lo $&hi 2u
+meas dc vtrip when v(out2)=$vh rise=1
+alter Vinp2 dc = $&vtrip
+noise v(out2) Vinp2 dec 20 1 1g
+setplot previous
+wrdata cmp_noise.txt inoise_spectrum
+* the delay at 25 mV/us: INP crosses Vr at 2 us + (Vr - 0.3 V)/(25 mV/us)
+tran 5n 10u
+meas tran tout when v(out3)=$vh rise=1
+let noise_td = tout - (2e-6 + (v(vr)[0] - 0.3)/25e3)
+print noise_td
+let noise_vr = v(vr)[0]
+print noise_vr
+.endc
+.end

@@ -1,0 +1,282 @@
+// fincat_ctrl: sequencer, crossing timer and divider of the FINCAT capacitance-to-digital
+// front end (sg13g2_stdcell). See docs/datasheet.md for the sequence.
+//
+// Time is counted in half periods of CLK (5 ns at 100 MHz): CMP is synchronised by two flops
+// on each clock edge, and the first of the two synchronised samples that reads high gives the
+// crossing. A fixed latency of the synchronisers is the same in every ramp, so it cancels in
+// t1 - t2 and is part of T0 in t1 + t2.
+//
+// Sequence after EN rises: settle (every node reset, sensor pads reset through SA, SB);
+// cal 1 (Cc through path A, then path B, twice: delta = mean(tA - tB)); cal 2 (both sensor
+// switches open: T0 = t0a + t0b); then conversions A, B while EN stays high:
+//   CODE     = round(2048 (t1 - t2 - delta) / (t1 + t2 - T0)), saturated to -2048..2047
+//   CODE_RAW = round(2048 (t1 - t2) / (t1 + t2))
+// EN low or RST_N low aborts at once: every node reset, path and calibration switches open,
+// EN_A low.
+// Not built yet (listed in signoff/pending): the plausibility window of t1 + t2 - T0, OVR,
+// the plausibility limits of delta and T0, and calibration restart. OVR is held low.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module fincat_ctrl #(
+    parameter int SETTLE_CYCLES = 3200,  // 32 us: ramp current within 0.01 % before cal 1
+    parameter int RESET_CYCLES  = 100,   // 1 us reset of the selected path before each ramp
+    parameter int HP_BITS       = 15     // 2^15 half periods (164 us) is the crossing time-out
+) (
+    input  wire        clk,
+    input  wire        rst_n,
+    input  wire        en,
+    input  wire        cmp,
+    output reg  [9:0]  sw,        // RX RA RB RC PA PB SA SB CA CB, [9] first
+    output reg         en_a,
+    output reg  [11:0] code,
+    output reg  [11:0] code_raw,
+    output reg         valid,     // one clock high with each new CODE
+    output reg         cal_done,
+    output reg         err,
+    output wire        ovr
+);
+    localparam int RX = 9, RA = 8, RB = 7, RC = 6, PA = 5, PB = 4, SA = 3, SB = 2, CA = 1, CB = 0;
+    localparam int CW = HP_BITS - 1;          // full-period counter width
+    localparam int TW = HP_BITS + 2;          // signed sums and differences of crossing times
+
+    assign ovr = 1'b0;
+
+    // ---- reset and input synchronisers ----
+    reg [1:0] rst_sync;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) rst_sync <= 2'b00;
+        else        rst_sync <= {rst_sync[0], 1'b1};
+    wire rst_ok = rst_sync[1];
+
+    reg [1:0] en_sync;
+    always_ff @(posedge clk or negedge rst_ok)
+        if (!rst_ok) en_sync <= 2'b00;
+        else         en_sync <= {en_sync[0], en};
+    wire run = en_sync[1];
+
+    reg [1:0] cmp_p;  // samples at the rising edges
+    reg [1:0] cmp_n;  // samples at the falling edges
+    always_ff @(posedge clk or negedge rst_ok)
+        if (!rst_ok) cmp_p <= 2'b00;
+        else         cmp_p <= {cmp_p[0], cmp};
+    always_ff @(negedge clk or negedge rst_ok)
+        if (!rst_ok) cmp_n <= 2'b00;
+        else         cmp_n <= {cmp_n[0], cmp};
+    // At a rising edge, cmp_n[1] holds CMP of 1.5 periods ago and cmp_p[1] of 1 period ago.
+    wire cmp_seen = cmp_n[1] | cmp_p[1];
+
+    // ---- sequencer ----
+    typedef enum logic [1:0] {S_IDLE, S_SETTLE, S_PRE, S_RAMP} state_t;
+    typedef enum logic [1:0] {P_CAL1, P_CAL2, P_CONV} phase_t;
+
+    state_t          state;
+    phase_t          phase;
+    reg              path_b;     // 0: path A, 1: path B
+    reg              pair;       // cal 1: first or second A/B pair
+    reg [11:0]       timer;      // settle and reset durations
+    reg [CW-1:0]     periods;    // full periods since the ramp started
+    reg [HP_BITS-1:0] t_a;       // the A crossing of the current pair, in half periods
+    reg signed [TW-1:0] delta2;  // (tA1 - tB1) + (tA2 - tB2) = 2 delta
+    reg [TW-1:0]     t0;         // t0a + t0b
+    reg [HP_BITS-1:0] t1, t2;
+
+    // The crossing in half periods: two per full period, one less where the falling-edge sample
+    // saw it first.
+    wire [HP_BITS-1:0] t_cross = {periods, 1'b0} + {{(HP_BITS-1){1'b0}}, ~cmp_n[1]};
+    wire               timeout = &periods;
+
+    // Switch pattern of a phase. pre = 1 while the selected path is reset before its ramp.
+    function automatic [9:0] pattern(input phase_t ph, input logic b, input logic pre);
+        logic [9:0] s;
+        s = '0;
+        s[RX] = pre;
+        if (!b) begin
+            s[PA] = 1'b1;
+            s[RA] = pre;
+            s[RB] = 1'b1;                      // the other path stays reset (DR-3)
+        end else begin
+            s[PB] = 1'b1;
+            s[RB] = pre;
+            s[RA] = 1'b1;
+        end
+        case (ph)
+            P_CAL1: begin
+                s[RC] = pre;
+                s[CA] = !b;
+                s[CB] = b;
+                // Sensor switches close with the resets, so the pads are held at 0 V, and
+                // open one clock before the ramp (DR-2): see the S_PRE state.
+                s[SA] = pre;
+                s[SB] = pre;
+            end
+            P_CAL2: begin
+                s[RC] = 1'b1;
+                s[SA] = pre;
+                s[SB] = pre;
+            end
+            default: begin                      // conversion
+                s[RC] = 1'b1;
+                s[SA] = 1'b1;                   // selected: the sensor; other: held reset
+                s[SB] = 1'b1;
+            end
+        endcase
+        return s;
+    endfunction
+
+    localparam logic [9:0] ALL_RESET = (10'b1 << RX) | (10'b1 << RA) | (10'b1 << RB) |
+                                       (10'b1 << RC) | (10'b1 << SA) | (10'b1 << SB);
+
+    // ---- divider: q = round(2048 |num| / den) = floor((4096 |num| + den) / (2 den)),
+    // by restoring division, 13 steps for CODE and then 13 for CODE_RAW ----
+    typedef enum logic [1:0] {D_IDLE, D_LOAD, D_CAL, D_RAW} dstate_t;
+    dstate_t         dstate;
+    reg              div_start;  // from the sequencer: t1 and t2 of a good conversion are stored
+    reg              conv_err;   // an error in this conversion's A or B ramp
+    reg [3:0]        step;
+    reg [30:0]       rem;
+    reg [30:0]       dsr;        // 2 den, shifted left by the step
+    reg [12:0]       quo;
+    reg              neg, big;
+
+    localparam int DW = TW + 2;               // the divider's signed operands
+    wire signed [DW-1:0] s_t1 = $signed({{(DW-HP_BITS){1'b0}}, t1});
+    wire signed [DW-1:0] s_t2 = $signed({{(DW-HP_BITS){1'b0}}, t2});
+    wire signed [DW-1:0] s_t0 = $signed({2'b00, t0});
+    wire signed [DW-1:0] s_d2 = $signed({{2{delta2[TW-1]}}, delta2});
+    wire signed [DW-1:0] num_raw = s_t1 - s_t2;
+    wire signed [DW-1:0] den_raw = s_t1 + s_t2;
+    wire signed [DW-1:0] num_cal = num_raw + num_raw - s_d2;       // 2 (t1 - t2 - delta)
+    wire signed [DW-1:0] den_cal = den_raw + den_raw - s_t0 - s_t0; // 2 (t1 + t2 - T0)
+
+    // The code of a magnitude q with its sign, saturated to -2048..2047.
+    function automatic [11:0] signed_code(input logic n, input logic b, input logic [12:0] q);
+        if (n) return (b || q >= 13'd2048) ? 12'h800 : 12'(-$signed({1'b0, q[11:0]}));
+        else   return (b || q >= 13'd2047) ? 12'h7ff : q[11:0];
+    endfunction
+
+    // ---- sequencer: phases, ramps and crossings ----
+    wire    cal1_done = phase == P_CAL1 && path_b && pair;   // the last cal 1 ramp
+    wire    cal2_done = phase == P_CAL2 && path_b;
+    phase_t next_phase;
+    always_comb
+        if (cal1_done)      next_phase = P_CAL2;
+        else if (cal2_done) next_phase = P_CONV;
+        else                next_phase = phase;
+
+    always_ff @(posedge clk or negedge rst_ok) begin
+        if (!rst_ok) begin
+            state <= S_IDLE; phase <= P_CAL1; path_b <= 1'b0; pair <= 1'b0;
+            timer <= '0; periods <= '0; t_a <= '0; delta2 <= '0; t0 <= '0; t1 <= '0; t2 <= '0;
+            sw <= ALL_RESET; en_a <= 1'b0; cal_done <= 1'b0; err <= 1'b0;
+            div_start <= 1'b0; conv_err <= 1'b0;
+        end else if (!run) begin                // abort, or not enabled
+            state <= S_IDLE; sw <= ALL_RESET; en_a <= 1'b0; cal_done <= 1'b0; div_start <= 1'b0;
+        end else begin
+            div_start <= 1'b0;
+            case (state)
+                S_IDLE: begin
+                    en_a <= 1'b1; sw <= ALL_RESET; timer <= '0; state <= S_SETTLE;
+                    phase <= P_CAL1; path_b <= 1'b0; pair <= 1'b0; delta2 <= '0;
+                end
+                S_SETTLE: begin
+                    timer <= timer + 1'b1;
+                    if (timer == 12'(SETTLE_CYCLES - 1)) begin
+                        timer <= '0; sw <= pattern(phase, path_b, 1'b1); state <= S_PRE;
+                    end
+                end
+                S_PRE: begin
+                    timer <= timer + 1'b1;
+                    if (timer == 12'(RESET_CYCLES - 2) && phase != P_CONV) begin
+                        sw[SA] <= 1'b0;             // sensors open one clock before the ramp (DR-2)
+                        sw[SB] <= 1'b0;
+                    end
+                    if (timer == 12'(RESET_CYCLES - 1)) begin
+                        if (phase == P_CONV && !path_b) conv_err <= cmp_seen;
+                        else if (cmp_seen) conv_err <= 1'b1;
+                        if (cmp_seen) err <= 1'b1;  // CMP already high at the ramp start
+                        sw <= pattern(phase, path_b, 1'b0);
+                        periods <= '0; state <= S_RAMP;
+                    end
+                end
+                S_RAMP: begin
+                    periods <= periods + 1'b1;
+                    if (cmp_seen || timeout) begin
+                        if (timeout) begin err <= 1'b1; conv_err <= 1'b1; end
+                        timer <= '0; state <= S_PRE;
+                        case (phase)
+                            P_CAL1: begin
+                                if (!path_b) t_a <= t_cross;
+                                else delta2 <= delta2 + $signed({2'b00, t_a}) - $signed({2'b00, t_cross});
+                                if (path_b) pair <= !pair;
+                            end
+                            P_CAL2: begin
+                                if (!path_b) t_a <= t_cross;
+                                else begin t0 <= TW'(t_a) + TW'(t_cross); cal_done <= 1'b1; end
+                            end
+                            default: begin
+                                if (!path_b) t1 <= t_cross;
+                                else begin
+                                    t2 <= t_cross;
+                                    if (!conv_err && !timeout) begin div_start <= 1'b1; err <= 1'b0; end
+                                end
+                            end
+                        endcase
+                        phase <= next_phase;
+                        path_b <= !path_b;
+                        sw <= pattern(next_phase, !path_b, 1'b1);
+                    end
+                end
+                default: state <= S_IDLE;
+            endcase
+        end
+    end
+
+    task automatic div_load(input logic signed [DW-1:0] num, input logic signed [DW-1:0] den);
+        logic [DW-1:0] mag;
+        mag = num[DW-1] ? -num : num;
+        neg  <= num[DW-1];
+        big  <= mag >= den;                     // |N| >= 1: saturated, and beyond the 13 steps
+        rem  <= (31'(mag) << 12) + 31'(den);
+        dsr  <= 31'(den) << 13;                 // (2 den) << 12
+        quo  <= '0;
+        step <= 4'd12;
+    endtask
+
+    always_ff @(posedge clk or negedge rst_ok) begin
+        if (!rst_ok) begin
+            dstate <= D_IDLE; step <= '0; rem <= '0; dsr <= '0; quo <= '0; neg <= 1'b0; big <= 1'b0;
+            code <= '0; code_raw <= '0; valid <= 1'b0;
+        end else if (!run) begin
+            dstate <= D_IDLE; valid <= 1'b0;
+        end else begin
+            valid <= 1'b0;
+            case (dstate)
+                D_IDLE: if (div_start) dstate <= D_LOAD;
+                D_LOAD: begin
+                    if (den_cal <= 0 || den_raw <= 0) dstate <= D_IDLE;  // no code (err is set)
+                    else begin div_load(num_cal, den_cal); dstate <= D_CAL; end
+                end
+                default: begin                  // D_CAL, D_RAW: one step a clock
+                    if (rem >= dsr) begin rem <= rem - dsr; quo[step] <= 1'b1; end
+                    dsr <= dsr >> 1;
+                    step <= step - 1'b1;
+                    if (step == 4'd0) begin
+                        if (dstate == D_CAL) begin
+                            code <= signed_code(neg, big, quo | 13'(rem >= dsr));
+                            div_load(num_raw, den_raw);
+                            dstate <= D_RAW;
+                        end else begin
+                            code_raw <= signed_code(neg, big, quo | 13'(rem >= dsr));
+                            valid <= 1'b1;
+                            dstate <= D_IDLE;
+                        end
+                    end
+                end
+            endcase
+        end
+    end
+endmodule
+
+
+`default_nettype wire

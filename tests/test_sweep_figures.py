@@ -1,0 +1,116 @@
+"""tools/sweep_figures.py on a hand-made log whose figures are worked out by hand."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from tools import sweep_figures as sf
+
+CASE = Path(__file__).parent / "cases" / "sweep_known.log"
+
+
+def known():
+    return CASE.read_text()
+
+
+def test_known_answers():
+    got = sf.figures(known(), 1e8)
+    # second enable at 160 us, first code at 355 us; second +0.5 code 414 - 355 us
+    assert got["first_code_us"] == pytest.approx(195.0, abs=1e-9)
+    assert got["conv_us"] == pytest.approx(59.0, abs=1e-9)
+    # span 820 - (-818); offsets 3 and 18 codes; raw span 736 + 700
+    assert got["fs_codes"] == 1638
+    assert got["offset_cal_pct_fs"] == pytest.approx(100 * 3 / 1638, rel=1e-9)
+    assert got["offset_uncal_pct_fs"] == pytest.approx(100 * 18 / 1436, rel=1e-9)
+    # line through (-0.5, -818) and (+0.5, 820): -408.5 at -0.25, the largest miss, 3.5 codes
+    assert got["inl_pct_fs"] == pytest.approx(100 * 3.5 / 1638, rel=1e-9)
+    # ideal code 1638.4 x: the largest miss is -405 against -409.6
+    assert got["code_err_pct_fs"] == pytest.approx(100 * 4.6 / 1638.4, rel=1e-9)
+    # cal 1: tA = 4602 hp, tB = 4578 hp (5 ns each); cal 2: T0 = 1220 hp
+    assert got["ta_ns"] == pytest.approx(23010.0)
+    assert got["delta_ns"] == pytest.approx(120.0)
+    assert got["t0_ns"] == pytest.approx(6100.0)
+    assert got["t0_over_ta_pct"] == pytest.approx(100 * 6100 / 23010, rel=1e-9)
+
+
+def test_half_period_follows_the_clock():
+    assert sf.figures(known(), 5e7)["t0_ns"] == pytest.approx(12200.0)
+
+
+def test_ideal_n_counts_the_pads():
+    assert sf.ideal_n(0.5) == pytest.approx(0.4)
+    assert sf.ideal_n(-0.25) == pytest.approx(-0.2)
+    assert sf.ideal_fs_codes() == pytest.approx(1638.4)
+
+
+def _with_codes(text, codes):
+    """The known log with the codes at k = 3, 4, 5 replaced."""
+    for k, code in codes.items():
+        text = re.sub(rf"(code k={k} .* code=)-?\d+", rf"\g<1>{code}", text)
+    return text
+
+
+@pytest.mark.parametrize("codes, worst, at", [
+    ({3: -404, 4: 1, 5: 410}, 4.5, "x=-0.25"),   # the largest INL miss first
+    ({3: -409, 4: 1, 5: 415}, 4.5, "x=+0.25"),   # the same size, last
+])
+def test_inl_takes_the_worst_in_either_order(codes, worst, at):
+    got = sf.figures(_with_codes(known(), codes), 1e8)
+    assert got["inl_pct_fs"] == pytest.approx(100 * worst / 1638, rel=1e-9), at
+
+
+@pytest.mark.parametrize("codes, worst", [
+    ({3: -400, 4: 0, 5: 410}, 9.6),    # the worst code error first
+    ({3: -410, 4: 0, 5: 419}, 9.4),    # and last
+])
+def test_code_error_takes_the_worst_in_either_order(codes, worst):
+    got = sf.figures(_with_codes(known(), codes), 1e8)
+    assert got["code_err_pct_fs"] == pytest.approx(100 * worst / 1638.4, rel=1e-9)
+
+
+def test_a_sign_slip_fails():
+    flipped = re.sub(r"code=(-?)(\d+)", lambda m: f"code={'' if m[1] else '-'}{m[2]}", known())
+    with pytest.raises(sf.SweepError, match="do not rise"):
+        sf.figures(flipped, 1e8)
+
+
+def test_swapped_enable_and_abort_fail():
+    text = known().replace("abort t_ns=150000.000", "XX").replace("enable t_ns=160000.000", "abort t_ns=160000.000")
+    text = text.replace("XX", "enable t_ns=150000.000")
+    with pytest.raises(sf.SweepError, match="in that order"):
+        sf.figures(text, 1e8)
+
+
+@pytest.mark.parametrize("cut", ["code k=4", "enable t_ns=160000", "phase=1 path=B", "code k=1"])
+def test_a_missing_event_fails(cut):
+    text = "\n".join(line for line in known().split("\n") if cut not in line)
+    with pytest.raises(sf.SweepError):
+        sf.figures(text, 1e8)
+
+
+@pytest.mark.parametrize("garble", [
+    ("code=412", "code=4l2"),
+    ("path=B hp=620", "path=C hp=620"),
+    ("hp=600 timeout=0", "hp=600"),
+    ("fincat_bench: done", "fincat_bench: finished"),
+    ("err=0 cal_done=1\nfincat_bench: done", "err=1 cal_done=1\nfincat_bench: done"),
+])
+def test_a_garbled_line_fails(garble):
+    with pytest.raises(sf.SweepError):
+        sf.figures(known().replace(*garble, 1), 1e8)
+
+
+def test_an_empty_or_missing_log_fails(tmp_path, capsys):
+    empty = tmp_path / "run.log"
+    empty.write_text("")
+    assert sf.main([str(empty)]) == 1
+    assert sf.main([str(tmp_path / "none.log")]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+def test_main_prints_name_value_lines(capsys):
+    assert sf.main([str(CASE), "--fclk", "1e8"]) == 0
+    lines = capsys.readouterr().out.strip().split("\n")
+    assert "first_code_us = 195" in lines
+    assert all(re.fullmatch(r"\w+ = \S+", line) for line in lines)

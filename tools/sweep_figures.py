@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+"""Figures of the sweep deck, from the bench logic's 'fincat_bench:' lines in its log.
+
+    python3 tools/sweep_figures.py RUN_LOG [--fclk HZ]
+
+The log holds, in time order: the first enable, the abort, the second enable, each crossing
+that the controller stored ('ramp', in half periods of the clock), and each code given after
+the second enable ('code', with the sensor's x = xq/4). Printed, one 'name = value' a line:
+
+    first_code_us        second enable to the first code
+    conv_us              the second conversion at x = +0.5: the time from the code before it
+                         to its own (a whole conversion period, resets included)
+    fs_codes             code(+0.5) - code(-0.5), the measured full scale
+    offset_cal_pct_fs    |code(0)| over fs_codes, in %
+    offset_uncal_pct_fs  |code_raw(0)| over the raw span, in %
+    inl_pct_fs           largest distance of the codes from the line through the codes at
+                         x = -0.5 and +0.5, over fs_codes, in %
+    code_err_pct_fs      largest |code - 2048 N(x)| over the ideal full scale, in %, with
+                         N = (Ca - Cb)/(Ca + Cb) of the bench sensor, pads counted
+    t0_over_ta_pct       T0 = t0a + t0b (cal 2) over the mean cal 1 A crossing, in %
+    delta_ns             the calibrated path offset, mean(tA - tB) of cal 1
+    t0_ns, ta_ns         T0 and the mean cal 1 A crossing
+
+Where x = +0.5 appears twice, the second code is the one used (it follows a conversion, as
+every later code does). Any line that starts with 'fincat_bench:' and can't be read, a
+missing event or a missing x is an error: the script exits 1 and prints no figure.
+"""
+
+import argparse
+import os
+import re
+import sys
+
+# The bench sensor: Ca, Cb = C0 (1 +- x), each with a pad capacitance beside it.
+C0_PF = 2.0
+CPAD_PF = 0.5
+FS_X = (-0.5, 0.5)  # the full scale's ends
+PHASES = {0: "cal1", 1: "cal2", 2: "conv"}
+LINE = re.compile(r"^fincat_bench:\s+(\w+)\s*(.*)$")
+FIELD = re.compile(r"(\w+)=(\S+)")
+
+
+class SweepError(Exception):
+    pass
+
+
+def ideal_n(x):
+    """N = (Ca - Cb)/(Ca + Cb) of the bench sensor, pads counted."""
+    ca = C0_PF * (1 + x) + CPAD_PF
+    cb = C0_PF * (1 - x) + CPAD_PF
+    return (ca - cb) / (ca + cb)
+
+
+def ideal_fs_codes():
+    return 2048 * (ideal_n(FS_X[1]) - ideal_n(FS_X[0]))
+
+
+def _number(text, what):
+    try:
+        return float(text) if re.search(r"[.eE]", text) else int(text)
+    except ValueError:
+        raise SweepError(f"{what}: '{text}' is no number") from None
+
+
+def read_events(text):
+    """[(kind, {field: value})] of the bench lines, in order."""
+    events = []
+    wanted = {
+        "enable": {"t_ns"},
+        "abort": {"t_ns"},
+        "done": {"t_ns"},
+        "ramp": {"t_ns", "phase", "path", "hp", "timeout"},
+        "code": {"k", "t_ns", "xq", "code", "raw", "err", "cal_done"},
+    }
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line.startswith("fincat_bench:"):
+            continue
+        match = LINE.match(line)
+        if not match or match[1] not in wanted:
+            raise SweepError(f"line {number}: can't read '{line}'")
+        fields = dict(FIELD.findall(match[2]))
+        if set(fields) != wanted[match[1]] or FIELD.sub("", match[2]).strip():
+            raise SweepError(f"line {number}: '{line}' should hold exactly {sorted(wanted[match[1]])}")
+        values = {}
+        for key, value in fields.items():
+            if key == "path":
+                if value not in ("A", "B"):
+                    raise SweepError(f"line {number}: path '{value}' is neither A nor B")
+                values[key] = value
+            else:
+                values[key] = _number(value, f"line {number}, {key}")
+        events.append((match[1], values))
+    return events
+
+
+def figures(text, fclk=1e8):
+    """The sweep's figures from the log's text."""
+    if not fclk > 0:
+        raise SweepError(f"fclk {fclk} is not a frequency")
+    half_ns = 0.5e9 / fclk
+    events = read_events(text)
+    enables = [i for i, (kind, _) in enumerate(events) if kind == "enable"]
+    aborts = [i for i, (kind, _) in enumerate(events) if kind == "abort"]
+    if len(enables) != 2 or len(aborts) != 1 or not enables[0] < aborts[0] < enables[1]:
+        raise SweepError("the log needs an enable, an abort and a second enable, in that order")
+    after = events[enables[1] + 1:]
+    t_enable = events[enables[1]][1]["t_ns"]
+
+    codes = [fields for kind, fields in after if kind == "code"]
+    if not codes:
+        raise SweepError("no code after the second enable")
+    if [code["k"] for code in codes] != list(range(len(codes))):
+        raise SweepError("the codes are not numbered 0, 1, 2, ... in order")
+    for code in codes:
+        if code["err"] or not code["cal_done"]:
+            raise SweepError(f"code {code['k']} came with err={code['err']} cal_done={code['cal_done']}")
+    times = [code["t_ns"] for code in codes]
+    if any(b <= a for a, b in zip(times, times[1:])) or times[0] <= t_enable:
+        raise SweepError("the codes' times do not rise after the enable")
+
+    def last_at(x):
+        found = [code for code in codes if code["xq"] / 4 == x]
+        if not found:
+            raise SweepError(f"no code at x = {x:+g}")
+        return found[-1]
+
+    top, bottom, zero = last_at(FS_X[1]), last_at(FS_X[0]), last_at(0.0)
+    tops = [code for code in codes if code["xq"] / 4 == FS_X[1]]
+    if len(tops) < 2:
+        raise SweepError("conv_us needs a second conversion at x = +0.5")
+    second_top = tops[1]
+    fs = top["code"] - bottom["code"]
+    fs_raw = top["raw"] - bottom["raw"]
+    if fs <= 0 or fs_raw <= 0:
+        raise SweepError(f"the span code(+0.5) - code(-0.5) is {fs} (raw {fs_raw}): the codes do not rise with x")
+
+    inl = 0.0
+    for code in codes:
+        x = code["xq"] / 4
+        line = bottom["code"] + (x - FS_X[0]) / (FS_X[1] - FS_X[0]) * fs
+        inl = max(inl, abs(code["code"] - line))
+    errors = [abs(code["code"] - 2048 * ideal_n(code["xq"] / 4)) for code in codes]
+
+    ramps = [fields for kind, fields in after if kind == "ramp" and fields["t_ns"] < times[0]]
+    cal1 = [ramp for ramp in ramps if PHASES.get(ramp["phase"]) == "cal1"]
+    cal2 = [ramp for ramp in ramps if PHASES.get(ramp["phase"]) == "cal2"]
+    if [ramp["path"] for ramp in cal1] != ["A", "B", "A", "B"] or [ramp["path"] for ramp in cal2] != ["A", "B"]:
+        raise SweepError("calibration needs the crossings A, B, A, B of cal 1 and A, B of cal 2")
+    if any(ramp["timeout"] for ramp in cal1 + cal2):
+        raise SweepError("a calibration ramp timed out")
+    ta = sum(ramp["hp"] for ramp in cal1 if ramp["path"] == "A") / 2 * half_ns
+    tb = sum(ramp["hp"] for ramp in cal1 if ramp["path"] == "B") / 2 * half_ns
+    t0 = sum(ramp["hp"] for ramp in cal2) * half_ns
+
+    index = codes.index(second_top)
+    return {
+        "first_code_us": (times[0] - t_enable) / 1e3,
+        "conv_us": (times[index] - times[index - 1]) / 1e3,
+        "fs_codes": fs,
+        "offset_cal_pct_fs": 100 * abs(zero["code"]) / fs,
+        "offset_uncal_pct_fs": 100 * abs(zero["raw"]) / fs_raw,
+        "inl_pct_fs": 100 * inl / fs,
+        "code_err_pct_fs": 100 * max(errors) / ideal_fs_codes(),
+        "t0_over_ta_pct": 100 * t0 / ta,
+        "delta_ns": ta - tb,
+        "t0_ns": t0,
+        "ta_ns": ta,
+        "codes": len(codes),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("log")
+    parser.add_argument("--fclk", type=float, default=float(os.environ.get("SIGNOFF_FCLK", 1e8)))
+    args = parser.parse_args(argv)
+    try:
+        with open(args.log, errors="replace") as stream:
+            found = figures(stream.read(), args.fclk)
+    except (OSError, SweepError) as error:
+        print(f"sweep_figures: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
