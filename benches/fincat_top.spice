@@ -14,9 +14,11 @@ Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {vdd}
 
 * ---- bench references ----
-* 1 uA from AVDD into IREF, 100 MOhm beside it (the reference counts in the AVDD current)
+* 1 uA from AVDD into IREF, 100 MOhm beside it (the reference counts in the AVDD current),
+* 1 pF of pin and source capacitance
 Iref avdd iref {iref}
 Rref avdd iref 100meg
+Cref iref 0 1p
 * Vr through 10 kOhm with 10 pF at the pin
 Vvr vr_src 0 {vr}
 Rvr vr_src vr 10k

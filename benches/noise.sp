@@ -4,7 +4,8 @@ FINCAT noise: .noise of the ramp current and of the comparator, for the estimate
 * Part 1, the ramp: the four blocks wired as in fincat_core, the ramp node X held at 0.2 V
 *   by a source; the noise current into X from the whole core (the bias splitter's leg, the
 *   mirror, the switches, the comparator's input) through a noiseless current sense.
-*   With PA closed (cal 2, path A) an AC point gives the node's capacitance Cp.
+*   The switches as in cal 2, path A (PA closed, RB and RC holding NB and NC, sensors open):
+*   an AC point gives the capacitance Cp of X with NA.
 * Part 2, the comparator at its trip point, fed by its own bias splitter: input-referred
 *   noise from a .noise run at the trip point found by two DC sweeps.
 * Part 3, the comparator's delay for a ramp of 25 mV/us (faster than any conversion's
@@ -27,7 +28,7 @@ Iref1 avdd iref1 {iref}
 Rref1 avdd iref1 100meg
 Xb1 avdd 0 iref1 ena ibr1 ibc1 ibk1 fincat_bias
 Xm1 avdd 0 ibr1 ibc1 x1 ena fincat_mirror
-Xs1 avdd 0 x1 pad1a pad1b lo lo lo lo hi lo lo lo lo lo fincat_switches
+Xs1 avdd 0 x1 pad1a pad1b lo lo hi hi hi lo lo lo lo lo fincat_switches
 Xc1 avdd 0 x1 vr ibk1 ena cmp1 fincat_comparator
 Cw_x1 x1 0 15f
 Cw_r1 ibr1 0 5f
@@ -55,7 +56,7 @@ Rr2 avdd ibr2 1meg
 Rc2 avdd ibc2 1meg
 Xc2 avdd 0 inp2 vr ibk2 ena out2 fincat_comparator
 Xl2 outb2 out2 avdd 0 sg13g2_buf_1
-Vinp2 inp2 0 dc 0.4 ac 1
+Vinp2 inp2 0 dc 0.3 ac 1
 
 * ---- part 3: the delay at 25 mV/us ----
 Iref3 avdd iref3 {iref}
