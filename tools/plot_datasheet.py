@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+"""Draws the datasheet's plots (docs/*.png) from a finished `signoff run signoff/fincat.toml`.
+
+    python3 tools/plot_datasheet.py [RUN_FOLDER]     (default build/signoff/fincat)
+
+docs/transfer.png  calibrated code against x at each corner (the sweep bench), with the ideal
+                   code 2048 N(x) of the bench sensor, and each code's error in LSB
+docs/noise.png     the noise current into the ramp node and the comparator's input-referred
+                   noise at its trip point (the noise bench, tt and slow_hot)
+The PNGs are generated files: rerun this script after a run to renew them.
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tools import noise_estimate, sweep_figures  # noqa: E402
+
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
+
+
+def codes(log):
+    events = sweep_figures.read_events(Path(log).read_text(errors="replace"))
+    return [(fields["xq"] / 4, fields["code"]) for kind, fields in events if kind == "code"]
+
+
+def transfer(folder, out):
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5.5), sharex=True, height_ratios=(2, 1))
+    x = np.linspace(-0.5, 0.5, 11)
+    top.plot(x, [2048 * sweep_figures.ideal_n(v) for v in x], color="0.7", lw=3, label="2048 N(x), ideal")
+    for corner in CORNERS:
+        log = Path(folder, "spec", "sweep", corner, "run.log")
+        if not log.exists():
+            raise SystemExit(f"plot_datasheet: {log} is missing; run signoff first")
+        points = sorted(codes(log))
+        xs, cs = zip(*points)
+        top.plot(xs, cs, "o", ms=4, label=corner)
+        bottom.plot(xs, [c - 2048 * sweep_figures.ideal_n(v) for v, c in points], "o-", ms=4, label=corner)
+    top.set_ylabel("CODE")
+    top.legend(fontsize=8)
+    top.set_title("FINCAT transfer, schematic, sweep bench", fontsize=10)
+    bottom.set_ylabel("CODE - 2048 N (LSB)")
+    bottom.set_xlabel("sensor x  (Ca, Cb = 2 pF (1 +- x), 0.5 pF pads)")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+
+
+def noise(folder, out):
+    fig, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4))
+    for corner in ("tt", "slow_hot"):
+        run = Path(folder, "spec", "noise", corner)
+        f, density = noise_estimate.read_spectrum(run / "ramp_noise.txt")
+        left.loglog(f, density * 1e15, label=corner)
+        f, density = noise_estimate.read_spectrum(run / "cmp_noise.txt")
+        right.loglog(f, density * 1e9, label=corner)
+    left.set_title("ramp current noise into X", fontsize=10)
+    left.set_ylabel("fA/rtHz")
+    right.set_title("comparator input noise at trip", fontsize=10)
+    right.set_ylabel("nV/rtHz")
+    for axis in (left, right):
+        axis.set_xlabel("Hz")
+        axis.set_xlim(10, 1e8)
+        axis.grid(alpha=0.3, which="both")
+        axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else "build/signoff/fincat"
+    transfer(folder, "docs/transfer.png")
+    noise(folder, "docs/noise.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
