@@ -31,11 +31,11 @@ lint: $(RTL)
 
 # The main job: one sweep at one corner, printing each code as the bench logic logged it.
 sweep: cosim
-	signoff sim signoff/fincat.toml sweep --corner $(CORNER) --out $(BUILD)/sweep-$(CORNER) -j 1
+	signoff sim signoff/fincat.toml sweep --corner $(CORNER) --samples 0 --out $(BUILD)/sweep-$(CORNER) -j 1
 	@grep -h '^fincat_bench: code' $(BUILD)/sweep-$(CORNER)/spec/sweep/$(CORNER)/run.log
 
 noise:
-	signoff sim signoff/fincat.toml noise --corner $(CORNER) --out $(BUILD)/noise-$(CORNER) -j 1
+	signoff sim signoff/fincat.toml noise --corner $(CORNER) --samples 0 --out $(BUILD)/noise-$(CORNER) -j 1
 
 pytest:
 	python3 -m pytest -q tests

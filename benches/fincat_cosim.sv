@@ -1,4 +1,5 @@
-// Bench logic for the whole-circuit decks, run by ngspice's d_cosim through Icarus.
+// Bench logic for the whole-circuit decks, compiled by Verilator (ngspice's vlnggen) into
+// the library that ngspice's d_cosim loads.
 // It holds the product controller (rtl/fincat_ctrl.sv) and the bench's own sequencer:
 // the enable pin, the sensor's x schedule, and a log line for each event, which
 // tools/sweep_figures.py reads. d_cosim maps one input vector and one output vector, MSB
