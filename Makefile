@@ -2,29 +2,51 @@
 #   make sweep    the whole circuit at typical: calibration and six conversions, its codes
 #   make test     pytest on the measurement code, then signoff run on each configuration
 #   make cosim    the controller and the bench logic compiled for ngspice's d_cosim
+#   make layout   the drawn cells of the analog core, as GDS under build/layout
 SHELL := /bin/bash
 BUILD := build
 CORNER ?= tt
 
 RTL     := rtl/fincat_ctrl.sv
-COSIM   := $(BUILD)/cosim/fincat_cosim.so
+COSIM   := $(BUILD)/cosim/fincat_cosim.so $(BUILD)/cosim-clock/fincat_clock.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim sweep noise test pytest signoff lint clean
+CROSS_CONFIG  := crossings/fincat_crossings.toml
+CROSS_CORNERS := x_ff_hot_low x_ss_cold_bcs x_ss_hot_bcs x_ff_hot_wcs x_ff_hot_low_wcs
+CROSS_BENCHES := mirror switches comparator sweep
+JOBS ?= 4
 
-all: cosim
+CELLS   := fincat_mirror fincat_switches fincat_comparator
+GDS     := $(CELLS:%=$(BUILD)/layout/%.gds)
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all cosim layout sweep noise crossings test pytest signoff lint clean
+
+all: cosim layout
 
 cosim: $(COSIM)
 
 # ngspice's vlnggen runs Verilator and builds the library that d_cosim loads. It takes its
 # output's name from a .v file and passes every argument to Verilator, so a generated
 # top file includes the sources.
-$(COSIM): $(RTL) benches/fincat_cosim.sv
+$(BUILD)/cosim/fincat_cosim.so: $(RTL) benches/fincat_cosim.sv
+$(BUILD)/cosim-clock/fincat_clock.so: $(RTL) benches/fincat_clock.sv
+$(COSIM):
 	@rm -rf $(dir $@) && mkdir -p $(dir $@)
-	printf '`include "%s"\n' $(abspath $^) > $(dir $@)fincat_cosim.v
-	cd $(dir $@) && ngspice vlnggen fincat_cosim.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	printf '`include "%s"\n' $(abspath $^) > $(basename $@).v
+	cd $(dir $@) && ngspice vlnggen $(notdir $(basename $@)).v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(dir $@)vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+
+layout: $(GDS)
+
+# One Magic run draws every cell; a cell it did not write fails the target.
+$(GDS) &: $(wildcard layout/*.tcl)
+	@mkdir -p $(BUILD)/layout
+	rm -f $(GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fincat_cells.tcl > $(BUILD)/layout/magic.log 2>&1 < /dev/null || { cat $(BUILD)/layout/magic.log; exit 1; }
+	@for gds in $(GDS); do test -s $$gds || { tail -20 $(BUILD)/layout/magic.log; echo "layout: no $$gds"; exit 1; }; done
 
 lint: $(RTL)
 	verilator --lint-only -Wall $(RTL)
@@ -37,11 +59,22 @@ sweep: cosim
 noise:
 	signoff sim signoff/fincat.toml noise --corner $(CORNER) --samples 0 --out $(BUILD)/noise-$(CORNER) -j 1
 
+# The corners' crossings, outside CI: each block bench and the sweep once at each crossing.
+# Each run's figures go to build/crossings/BENCH-CORNER.txt; a failed run leaves its log and
+# fails the target at the end.
+crossings: cosim layout
+	@mkdir -p $(BUILD)/crossings
+	@for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do echo "$$bench $$corner"; done; done | \
+	xargs -P $(JOBS) -n 2 sh -c 'signoff sim $(CROSS_CONFIG) $$0 --corner $$1 --samples 0 \
+	    --out $(BUILD)/crossings/$$0-$$1 -j 1 > $(BUILD)/crossings/$$0-$$1.txt 2>&1 || echo "crossings: $$0 at $$1 failed"'
+	@grep -h -e '^[a-z]* x_' -e '^row' $(BUILD)/crossings/*.txt
+	@! grep -l -e 'failed' -e 'missed' -e 'Error' $(BUILD)/crossings/*.txt
+
 pytest:
 	python3 -m pytest -q tests
 
 # Every configuration, whole; the verdict is the last line of each.
-signoff: cosim
+signoff: cosim layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: pytest signoff

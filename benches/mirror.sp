@@ -76,10 +76,23 @@ meas tran ifin avg i(vsns) from=91u to=101u
 meas tran ioff avg i(vsns) from=0.2u to=0.9u
 let iout_off_pa = abs(ioff)*1e12
 meas tran iavdd avg i(vdd) from=91u to=101u
-let err = abs(i(vsns) - ifin) - 1e-4*ifin
-meas tran tset when err=0 cross=LAST
-let settle_us = (tset - 1u)*1e6
 let iavdd_ua = -iavdd*1e6
-print settle_us iavdd_ua iout_off_pa
+print iavdd_ua iout_off_pa
+
+* settling of the 0.5 us mean current to 0.01 % of its final value
+* Judge the charge delivered in each window, not the sampled current. Under the trapezoidal
+* rule the drain capacitance held by VOUT rings from step to step by a few percent, which
+* the integral cancels.
+let qout = integ(i(vsns))
+set ifinal = $&ifin
+linearize qout
+let npts = length(qout)
+let lag = 50
+let iwin = (qout[lag,npts-1] - qout[0,npts-1-lag])/(lag*10n)
+let werr = abs(iwin - $ifinal) - 1e-4*$ifinal
+let late = (werr gt 0)*vector(length(werr))
+let tset = time[vecmax(late) + lag]
+let settle_us = (tset - 1u)*1e6
+print tset settle_us
 .endc
 .end

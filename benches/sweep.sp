@@ -3,7 +3,7 @@ FINCAT sweep: abort, enable, calibration, six conversions, whole circuit on tran
 * calibration, then conversions at x = +0.5, +0.5, -0.5, -0.25, 0, +0.25, the sensor stepped
 * at each VALID while both paths are held in reset (DR-3, DR-7). The bench logic prints one
 * 'fincat_bench:' line for each event; tools/sweep_figures.py turns them into the figures.
-* Needs build/cosim/fincat_cosim.vvp (make cosim).
+* Needs build/cosim/fincat_cosim.so (make cosim).
 .include fincat_top.spice
 
 .control

@@ -1,5 +1,5 @@
 // fincat_ctrl: sequencer, crossing timer and divider of the FINCAT capacitance-to-digital
-// front end (sg13g2_stdcell). See docs/datasheet.md for the sequence.
+// front end (sg13g2_stdcell). See doc/datasheet.md for the sequence.
 //
 // Time is counted in half periods of CLK (5 ns at 100 MHz): CMP is synchronised by two flops
 // on each clock edge, and the first of the two synchronised samples that reads high gives the

@@ -40,17 +40,22 @@ XMT7 TAIL PG AVDD AVDD sg13_lv_pmos w=2u l=2u ng=1
 XMT8 TAIL PG AVDD AVDD sg13_lv_pmos w=2u l=2u ng=1
 
 * ---- input pair, n-wells tied to the tail (no body effect: the common-mode range reaches
-* 0.4 V at 1.08 V cold). W/L = 6u/0.8u: weak inversion at 1 uA a side for gm/I and a low
-* Vsg; 4.8 um2 of gate: about the most 1/f area for which INP stays under 50 fF at 0 V,
-* where M1 carries the whole tail near triode (about 10 to 15 fF near the crossing) ----
-XM1 D1 INP TAIL TAIL sg13_lv_pmos w=6u l=0.8u ng=1
-XM2 N1 INM TAIL TAIL sg13_lv_pmos w=6u l=0.8u ng=1
+* 0.4 V at 1.08 V cold). W/L = 6u/0.8u a side: weak inversion at 1 uA a side for gm/I and a
+* low Vsg; 4.8 um2 of gate: about the most 1/f area for which INP stays under 50 fF at 0 V,
+* where M1 carries the whole tail near triode (about 10 to 15 fF near the crossing).
+* Each side is two 3u/0.8u units, drawn ABBA in one n-well of their own ----
+XM1A D1 INP TAIL TAIL sg13_lv_pmos w=3u l=0.8u ng=1
+XM2A N1 INM TAIL TAIL sg13_lv_pmos w=3u l=0.8u ng=1
+XM2B N1 INM TAIL TAIL sg13_lv_pmos w=3u l=0.8u ng=1
+XM1B D1 INP TAIL TAIL sg13_lv_pmos w=3u l=0.8u ng=1
 
-* ---- NMOS mirror load, W/L = 1.4u/6u at 1 uA: strong inversion so its gm (and noise)
-* stays well under the pair's; its Vgs leaves M1, M2 saturated at 1.08 V near the
-* crossing ----
-XM3 D1 D1 AVSS AVSS sg13_lv_nmos w=1.4u l=6u ng=1
-XM4 N1 D1 AVSS AVSS sg13_lv_nmos w=1.4u l=6u ng=1
+* ---- NMOS mirror load, W/L = 1.4u/6u a side at 1 uA: strong inversion so its gm (and
+* noise) stays well under the pair's; its Vgs leaves M1, M2 saturated at 1.08 V near the
+* crossing. Each side is two 0.7u/6u units, drawn ABBA, the unit of MN5 ----
+XM3A D1 D1 AVSS AVSS sg13_lv_nmos w=0.7u l=6u ng=1
+XM4A N1 D1 AVSS AVSS sg13_lv_nmos w=0.7u l=6u ng=1
+XM4B N1 D1 AVSS AVSS sg13_lv_nmos w=0.7u l=6u ng=1
+XM3B D1 D1 AVSS AVSS sg13_lv_nmos w=0.7u l=6u ng=1
 * EN_A low: N1 clamped to AVSS so MN5 stays off.
 XMEN_N N1 ENB AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 

@@ -49,7 +49,7 @@ XMPBP  X   PBN NB  AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * ---- sensor switches NA - PADA, NB - PADB, at the pad ends ----
 * open in a calibration phase with the ramp on NA and the pad at 0 V: NMOS stack. Only
 * the pad-side unit and the PMOS touch the pad: two 0.3 um drains, about 1 fF with their
-* overlaps, under the 5 fF allowed on the pad side.
+* overlaps and 1.6 fF drawn with the pad wire, under the 5 fF allowed on the pad side.
 XMSAN1 PADA SA  SAM AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMSAN2 SAM  SA  NA  AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMSAP  PADA SAN NA  AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1

@@ -34,6 +34,44 @@ def test_known_answers():
     assert got["t0_over_ta_pct"] == pytest.approx(100 * 6100 / 23010, rel=1e-9)
 
 
+def test_offsets_before_rounding_from_the_stored_counts():
+    got = sf.figures(known(), 1e8)
+    # x = 0: t1 = 1530, t2 = 1503 hp; delta = 24 hp (2 delta = 20 + 28), T0 = 1220 hp
+    assert got["offset_cal_fine_lsb"] == pytest.approx(2048 * 3 / 1813, rel=1e-9)
+    assert got["offset_cal_fine_pct_fs"] == pytest.approx(100 * 2048 * 3 / 1813 / 1638, rel=1e-9)
+    assert got["offset_uncal_fine_pct_fs"] == pytest.approx(100 * 2048 * 27 / 3033 / 1436, rel=1e-9)
+
+
+@pytest.mark.parametrize("changes", [
+    [("path=A hp=1530", "path=A hp=x"), ("path=B hp=1503", "path=B hp=1530"),
+     ("path=A hp=x", "path=A hp=1503")],                                   # t1 and t2 swapped
+    [("t_ns=590000.000 phase=2 path=B", "t_ns=590000.000 phase=2 path=A")],  # two A crossings
+    [("phase=2 path=B hp=1503", "phase=1 path=B hp=1503")],                # not a conversion
+    [("hp=4604", "hp=4664")],                                               # another delta
+])
+def test_counts_that_do_not_give_the_code_fail(changes):
+    text = known()
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new, 1)
+    with pytest.raises(sf.SweepError):
+        sf.figures(text, 1e8)
+
+
+def test_missing_crossings_at_zero_fail():
+    text = "\n".join(line for line in known().split("\n") if "hp=1503" not in line)
+    with pytest.raises(sf.SweepError, match="x = 0"):
+        sf.figures(text, 1e8)
+
+
+def test_rewinds_are_counted():
+    assert sf.figures(known(), 1e8)["cosim_rewinds"] == 0
+    warning = "Instance: actrl   Message: XSPICE time is behind vtime:\n"
+    text = known().replace("fincat_bench: code k=2", warning + "fincat_bench: code k=2")
+    text = text.replace("fincat_bench: done", warning + "fincat_bench: done")
+    assert sf.figures(text, 1e8)["cosim_rewinds"] == 2
+
+
 def test_half_period_follows_the_clock():
     assert sf.figures(known(), 5e7)["t0_ns"] == pytest.approx(12200.0)
 
@@ -52,8 +90,8 @@ def _with_codes(text, codes):
 
 
 @pytest.mark.parametrize("codes, worst, at", [
-    ({3: -404, 4: 1, 5: 410}, 4.5, "x=-0.25"),   # the largest INL miss first
-    ({3: -409, 4: 1, 5: 415}, 4.5, "x=+0.25"),   # the same size, last
+    ({3: -404, 4: 3, 5: 410}, 4.5, "x=-0.25"),   # the largest INL miss first
+    ({3: -409, 4: 3, 5: 415}, 4.5, "x=+0.25"),   # the same size, last
 ])
 def test_inl_takes_the_worst_in_either_order(codes, worst, at):
     got = sf.figures(_with_codes(known(), codes), 1e8)
@@ -61,8 +99,8 @@ def test_inl_takes_the_worst_in_either_order(codes, worst, at):
 
 
 @pytest.mark.parametrize("codes, worst", [
-    ({3: -400, 4: 0, 5: 410}, 9.6),    # the worst code error first
-    ({3: -410, 4: 0, 5: 419}, 9.4),    # and last
+    ({3: -400, 4: 3, 5: 410}, 9.6),    # the worst code error first
+    ({3: -410, 4: 3, 5: 419}, 9.4),    # and last
 ])
 def test_code_error_takes_the_worst_in_either_order(codes, worst):
     got = sf.figures(_with_codes(known(), codes), 1e8)

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's plots (docs/*.png) from a finished `signoff run signoff/fincat.toml`.
+"""Draws the datasheet's plots (doc/*.png) from a finished `signoff run signoff/fincat.toml`.
 
     python3 tools/plot_datasheet.py [RUN_FOLDER]     (default build/signoff/fincat)
 
-docs/transfer.png  calibrated code against x at each corner (the sweep bench), with the ideal
+doc/transfer.png  calibrated code against x at each corner (the sweep bench), with the ideal
                    code 2048 N(x) of the bench sensor, and each code's error in LSB
-docs/noise.png     the noise current into the ramp node and the comparator's input-referred
+doc/noise.png     the noise current into the ramp node and the comparator's input-referred
                    noise at its trip point (the noise bench, tt and slow_hot)
 The PNGs are generated files: rerun this script after a run to renew them.
 """
@@ -77,8 +77,8 @@ def noise(folder, out):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else "build/signoff/fincat"
-    transfer(folder, "docs/transfer.png")
-    noise(folder, "docs/noise.png")
+    transfer(folder, "doc/transfer.png")
+    noise(folder, "doc/noise.png")
     return 0
 
 

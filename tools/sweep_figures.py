@@ -17,9 +17,15 @@ the second enable ('code', with the sensor's x = xq/4). Printed, one 'name = val
                          x = -0.5 and +0.5, over fs_codes, in %
     code_err_pct_fs      largest |code - 2048 N(x)| over the ideal full scale, in %, with
                          N = (Ca - Cb)/(Ca + Cb) of the bench sensor, pads counted
+    offset_cal_fine_lsb, offset_cal_fine_pct_fs, offset_uncal_fine_pct_fs
+                         the offsets at x = 0 before rounding, from the stored counts:
+                         2048 (t1 - t2 - delta)/(t1 + t2 - T0) and 2048 (t1 - t2)/(t1 + t2),
+                         as the controller computes them; each must round to its code
     t0_over_ta_pct       T0 = t0a + t0b (cal 2) over the mean cal 1 A crossing, in %
     delta_ns             the calibrated path offset, mean(tA - tB) of cal 1
     t0_ns, ta_ns         T0 and the mean cal 1 A crossing
+    cosim_rewinds        steps that ngspice took back after the logic had run to their end
+                         (d_cosim's 'XSPICE time is behind vtime'); the logic keeps them
 
 Where x = +0.5 appears twice, the second code is the one used (it follows a conversion, as
 every later code does). Any line that starts with 'fincat_bench:' and can't be read, a
@@ -37,6 +43,7 @@ CPAD_PF = 0.5
 FS_X = (-0.5, 0.5)  # the full scale's ends
 PHASES = {0: "cal1", 1: "cal2", 2: "conv"}
 LINE = re.compile(r"^fincat_bench:\s+(\w+)\s*(.*)$")
+REWIND = "XSPICE time is behind vtime"
 FIELD = re.compile(r"(\w+)=(\S+)")
 
 
@@ -153,6 +160,21 @@ def figures(text, fclk=1e8):
     tb = sum(ramp["hp"] for ramp in cal1 if ramp["path"] == "B") / 2 * half_ns
     t0 = sum(ramp["hp"] for ramp in cal2) * half_ns
 
+    # the conversion of the code at x = 0: the last A and B crossings before it
+    before = [fields for kind, fields in after if kind == "ramp" and fields["t_ns"] <= zero["t_ns"]]
+    if len(before) < 2 or [(PHASES.get(r["phase"]), r["path"]) for r in before[-2:]] != [("conv", "A"), ("conv", "B")]:
+        raise SweepError("the code at x = 0 needs its conversion's A and B crossings just before it")
+    if any(ramp["timeout"] for ramp in before[-2:]):
+        raise SweepError("a ramp of the conversion at x = 0 timed out")
+    t1, t2 = before[-2]["hp"], before[-1]["hp"]
+    delta_hp = (ta - tb) / half_ns
+    t0_hp = t0 / half_ns
+    fine_cal = 2048 * (t1 - t2 - delta_hp) / (t1 + t2 - t0_hp)
+    fine_raw = 2048 * (t1 - t2) / (t1 + t2)
+    for name, fine, code in (("code", fine_cal, zero["code"]), ("raw", fine_raw, zero["raw"])):
+        if abs(fine - code) > 0.5 + 1e-9:
+            raise SweepError(f"the stored counts at x = 0 give {fine:.3f}, which does not round to {name}={code}")
+
     index = codes.index(second_top)
     return {
         "first_code_us": (times[0] - t_enable) / 1e3,
@@ -162,11 +184,15 @@ def figures(text, fclk=1e8):
         "offset_uncal_pct_fs": 100 * abs(zero["raw"]) / fs_raw,
         "inl_pct_fs": 100 * inl / fs,
         "code_err_pct_fs": 100 * max(errors) / ideal_fs_codes(),
+        "offset_cal_fine_lsb": abs(fine_cal),
+        "offset_cal_fine_pct_fs": 100 * abs(fine_cal) / fs,
+        "offset_uncal_fine_pct_fs": 100 * abs(fine_raw) / fs_raw,
         "t0_over_ta_pct": 100 * t0 / ta,
         "delta_ns": ta - tb,
         "t0_ns": t0,
         "ta_ns": ta,
         "codes": len(codes),
+        "cosim_rewinds": text.count(REWIND),
     }
 
 

@@ -1,0 +1,51 @@
+FINCAT clock: a real clock edge against the XSPICE clock, enable through the first cal 1 pair
+* Two copies of the controller on one board. The copy that drives the board is clocked by a
+* 100 ps-edge pulse through 50 Ohm and an sg13g2_buf_1 as transistors; the other copy runs on
+* the XSPICE oscillator of the long decks and reads the same CMP. Both are released and enabled
+* alike; tools/clock_figures.py compares the crossings that they store.
+* Needs build/cosim-clock/fincat_clock.so (make cosim).
+.include fincat_board.spice
+
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {vdd}
+
+* ---- clocks ----
+* analog: rising edges on the XSPICE clock's, 100 ps edges, through 50 Ohm into the buffer
+Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {0.5/fclk - 100p} {1/fclk})
+Rclk clk_src clk_pin 50
+Xbclk clk_buf clk_pin dvdd 0 sg13g2_buf_1
+Aclkan [clk_buf] [clk_an_d] adc_clock
+Vclkctl clkctl 0 0
+Rclkctl clkctl 0 1k
+Aclk clkctl clk_xs_d dclock
+.model dclock d_osc cntl_array=[-1 1] freq_array=[{fclk} {fclk}] duty_cycle=0.5 init_phase=0
++ rise_delay=1e-12 fall_delay=1e-12
+
+* ---- reset and enable, through 1 kOhm with 100 ps edges ----
+Vrst rst_src 0 pwl(0 0 200n 0 200.1n {vdd})
+Rrst rst_src rst_n 1k
+Crst rst_n 0 20f
+Ven en_src 0 pwl(0 0 1u 0 1.0001u {vdd})
+Ren en_src en 1k
+Cen en 0 20f
+Ain [rst_n en] [rst_d en_d] adc_clock
+.model adc_clock adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
+
+* ---- the logic: both controllers ----
+Actrl [clk_an_d clk_xs_d rst_d en_d cmp_d]
++ [an9 an8 an7 an6 an5 an4 an3 an2 an1 an0 ena_an na2_d na1_d na0_d nb2_d nb1_d nb0_d]
++ fincat_pair
+.model fincat_pair d_cosim simulation="$ROOT/build/cosim-clock/fincat_clock.so"
+
+* ---- the board ----
+Xboard avdd dvdd an9 an8 an7 an6 an5 an4 an3 an2 an1 an0 ena_an
++ na2_d na1_d na0_d nb2_d nb1_d nb0_d cmp_d fincat_board
+
+.control
+set num_threads=1
+save v(clk_buf)
+* through the first cal 1 pair: enable at 1 us, 4 us of settle, A near 28 us, B near 51 us
+tran 10n 56u 0 50n uic
+rusage time
+.endc
+.end

@@ -30,7 +30,7 @@ the internal node's charge and the comparator's delay (cal 2). With the bench se
 Files: `spice/` the blocks (one a file, each device's size with its reason), `rtl/` the
 controller, `benches/` the bench top, the whole-circuit and noise decks and the block decks,
 `tools/` the measurement code (tested in `tests/`), `signoff/` the configuration, the locked
-limits and the pending list, `docs/` the datasheet, the design notes and the review table.
+limits and the pending list, `doc/` the datasheet, the design notes and the review table.
 
 ## Results
 
@@ -62,10 +62,10 @@ samples at tt; figures are the worst over them.
 Other figures of the same run: calibrated full scale 1628 codes (fast_hot 1630) against 1638.4
 ideal, a gain of -0.6 % of reading from the comparator's slower delay on the sensor ramps than
 in cal 2; T0/tA (cal 2 over one cal 1 ramp) 3.6 to 5.4 %; ramp node capacitance Cp (X with
-NA) 25 fF at tt (noise bench); the sweep's codes are drawn in docs/transfer.png. One sweep
+NA) 25 fF at tt (noise bench); the sweep's codes are drawn in doc/transfer.png. One sweep
 simulates 900 us (the last code at 575.7 us at tt) in 94.6 s of ngspice analysis at tt, about
 9.5 simulated us per CPU second, with 14 sweeps sharing the 8 cores; the whole `signoff run`
-took 3 min 9 s on 8 cores. The datasheet is docs/datasheet.md.
+took 3 min 9 s on 8 cores. The datasheet is doc/datasheet.md.
 
 ## Use
 

@@ -30,7 +30,7 @@ core has no clock input: the clock reaches only the controller. Fix: the clock c
 XSPICE oscillator at the corner's fclk straight into the logic (3,107 time points in the same
 test). The edges that enter the analog core (the switch controls, EN_A) and the comparator's
 output still pass through the kit's buffer cells as transistors. The architecture's analog
-clock is a planned bench feature that is not built; docs/datasheet.md says so.
+clock is a planned bench feature that is not built; doc/datasheet.md says so.
 
 **The average supply current missed its end time.** `meas ... when v(valid)=0.6 rise=6`
 found no sixth VALID pulse (10 ns pulses through a bridge with 50 ns steps). Fix: the bench

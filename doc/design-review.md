@@ -11,7 +11,7 @@ named; nothing is extracted yet.
 | DR-2 pads entering calibration charged and unequal | every reset closes SA, SB with RA, RB; in calibration they open one clock before the ramp (rtl/fincat_ctrl.sv); the sweep starts with an enable dropped 5 us into conversion A, then enables again | offset_cal_pct_fs 0 at fast_hot (and at every corner) after the abort; path offset delta 0 ns at the corners | yes |
 | DR-3 reset residue that depends on x | the unselected path keeps its sensor switch closed and its node reset; the sweep converts x = +0.5, +0.5, -0.5, -0.25, 0, +0.25 in a row, the sensor stepped while both paths are reset | INL 0 to 0.031 % FS, code error 0.256 to 0.317 % FS over the corners; a 3.8 pF side settles to 10 uV in 437 to 645 ns (switch bench) | yes |
 | DR-4 calibration noise frozen into the offset | cal 1 runs two A/B pairs; the noise bench prints the frozen part beside the per-conversion figure | cal_noise_pct_fs 0.0192 (tt), 0.0173 (slow_hot) % FS rms, estimate | yes |
-| DR-5 mirror noise budget under the thermal floor | the noise bench takes the noise current into X from the whole core, splitter included | mirror part of one crossing 7.4 ns (x = 0, tt, in the band above 1/(2(t1+t2))); the block bench's white-noise figure over a whole 38 us ramp is 11.7 ns at tt, 12.1 at fast_hot against the 11 ns budget, while the product row is met | product row yes; block budget missed by 0.7 to 1.1 ns (docs/design-notes.md) |
+| DR-5 mirror noise budget under the thermal floor | the noise bench takes the noise current into X from the whole core, splitter included | mirror part of one crossing 7.4 ns (x = 0, tt, in the band above 1/(2(t1+t2))); the block bench's white-noise figure over a whole 38 us ramp is 11.7 ns at tt, 12.1 at fast_hot against the 11 ns budget, while the product row is met | product row yes; block budget missed by 0.7 to 1.1 ns (doc/design-notes.md) |
 | DR-6 comparator noise over the wrong band | tools/noise_estimate.py integrates the input-referred density from 1/(2(t1+t2)) to 1/(2 td), td from a transient at 25 mV/us; its tests hold white and 1/f spectra to known integrals | noise_pct_fs 0.0315 (tt), 0.0288 (slow_hot) % FS rms; comparator part 4.8 ns a crossing at x = 0, tt | yes |
 | DR-7 CI time | one whole-circuit deck (sweep) calibrates once and converts six points; 4 corners and 10 samples are 14 runs | 14 sweeps and 2 noise runs in 3 min 9 s on 8 cores; one sweep 9.5 simulated us per CPU second | yes |
 | DR-8 INL budget's rounding line | sweep's end-point INL of integer codes | 0.031 % FS worst corner, 0.061 % FS worst mismatch sample (one LSB), limit 0.15 | yes |
