@@ -22,10 +22,12 @@ Aclk clkctl clk_xs_d dclock
 + rise_delay=1e-12 fall_delay=1e-12
 
 * ---- reset and enable, through 1 kOhm with 100 ps edges ----
-Vrst rst_src 0 pwl(0 0 200n 0 200.1n {vdd})
+* Both are released half a period away from the clock edges: the two clocks are a buffer
+* delay apart, and an input that changes between them starts the copies a cycle apart.
+Vrst rst_src 0 pwl(0 0 205n 0 205.1n {vdd})
 Rrst rst_src rst_n 1k
 Crst rst_n 0 20f
-Ven en_src 0 pwl(0 0 1u 0 1.0001u {vdd})
+Ven en_src 0 pwl(0 0 1.005u 0 1.0051u {vdd})
 Ren en_src en 1k
 Cen en 0 20f
 Ain [rst_n en] [rst_d en_d] adc_clock

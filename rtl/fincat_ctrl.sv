@@ -63,8 +63,9 @@ module fincat_ctrl #(
     always_ff @(negedge clk or negedge rst_ok)
         if (!rst_ok) cmp_n <= 2'b00;
         else         cmp_n <= {cmp_n[0], cmp};
-    // At a rising edge, cmp_n[1] holds CMP of 1.5 periods ago and cmp_p[1] of 1 period ago.
-    wire cmp_seen = cmp_n[1] | cmp_p[1];
+    // At a rising edge, cmp_n[1] holds CMP of 1.5 periods ago and cmp_p[1] of 2 periods ago:
+    // the falling-edge sample is the newer one, so it is the first to read high.
+    wire cmp_seen = cmp_n[1];
 
     // ---- sequencer ----
     typedef enum logic [1:0] {S_IDLE, S_SETTLE, S_PRE, S_RAMP} state_t;
@@ -81,9 +82,9 @@ module fincat_ctrl #(
     reg [TW-1:0]     t0;         // t0a + t0b
     reg [HP_BITS-1:0] t1, t2;
 
-    // The crossing in half periods: two per full period, one less where the falling-edge sample
-    // saw it first.
-    wire [HP_BITS-1:0] t_cross = {periods, 1'b0} + {{(HP_BITS-1){1'b0}}, ~cmp_n[1]};
+    // The crossing in half periods: two per full period, one less where the older rising-edge
+    // sample reads high too (the crossing came before that sample).
+    wire [HP_BITS-1:0] t_cross = {periods, 1'b0} + {{(HP_BITS-1){1'b0}}, ~cmp_p[1]};
     wire               timeout = &periods;
 
     // Switch pattern of a phase. pre = 1 while the selected path is reset before its ramp.

@@ -1,7 +1,8 @@
 # FINCAT design notes
 
-Each design failure met so far, with its cause and its fix. Figures come from the schematic
-(`signoff sim` at the corner named, or the run named); nothing here is extracted yet.
+Each design failure met so far, with its cause and its fix. Figures come from `signoff sim` at
+the corner named, or from the run named, and say whether the blocks were schematic or
+extracted.
 
 ## Whole circuit and benches
 
@@ -26,11 +27,11 @@ at 0 V in reset.
 **An analog clock cost 28 time points a period.** A 100 ps-edge pulse through 50 Ohm into
 the controller's clock bridge forced about 28 analog time points a clock period (56,826 in
 20 us of a test with 100 transistors), which would make one sweep about half an hour. The
-core has no clock input: the clock reaches only the controller. Fix: the clock comes from an
-XSPICE oscillator at the corner's fclk straight into the logic (3,107 time points in the same
-test). The edges that enter the analog core (the switch controls, EN_A) and the comparator's
-output still pass through the kit's buffer cells as transistors. The architecture's analog
-clock is a planned bench feature that is not built; doc/datasheet.md says so.
+core has no clock input: the clock reaches only the controller. Fix: the long decks clock the
+logic from an XSPICE oscillator at the corner's fclk (3,107 time points in the same test).
+The edges that enter the analog core (the switch controls, EN_A) and the comparator's output
+still pass through the kit's buffer cells as transistors, and the clock deck shows that a real
+clock edge moves no stored count (below).
 
 **The average supply current missed its end time.** `meas ... when v(valid)=0.6 rise=6`
 found no sixth VALID pulse (10 ns pulses through a bridge with 50 ns steps). Fix: the bench
@@ -85,3 +86,95 @@ four units; the product row (noise of N) is met with margin in the noise bench.
 corner (the currents cancel in the ratio).
 
 **`.noise` stopped with 'Too many iterations'.** The input source had no AC value. Fix: `ac 1`.
+
+## Controller
+
+**The crossing timer counted full periods, not half periods.** Every count that the
+controller stored in the extracted sweeps was even (cal 1 4160, 4344; conversions 7094, 3128),
+in all four corners and ten samples. Cause: at a rising edge the falling-edge synchroniser
+holds CMP of 1.5 periods ago and the rising-edge one CMP of 2 periods ago, so the
+falling-edge sample is the newer of the two and always reads high first; the half-period bit
+was taken from it and was always 0. The time steps were 10 ns instead of the 5 ns that the
+offset and INL budgets assume. Fix: the crossing is seen on the falling-edge sample, and the
+half-period bit is set where the older rising-edge sample still reads low. An Icarus bench of
+the controller alone, with CMP rising at eight offsets 1.1 ns apart, now gives counts 105 and
+106 where it gave 104 and 106.
+
+## Clock deck and co-simulation
+
+**The clock deck took 50 s of CPU a simulated microsecond.** The first clock deck held two
+boards, one controller on a 100 ps-edge clock through 50 Ohm and an sg13g2_buf_1, the other on
+the XSPICE clock. It ran 4 us in 202 s at tt (about 80 time points a period, 3 ms a point),
+so the first cal 1 pair would have taken over an hour. Fix: one board, driven by the
+controller on the real clock, while the second controller copy on the XSPICE clock reads the
+same CMP and only stores its counts; the bench controllers settle for 4 us instead of 32 us
+(both copies see the same ramps). This halves the cost a microsecond (53 s for 2 us at tt)
+and ends the run after the first cal 1 pair. It runs at slow_cold alone, where the buffer's
+delay is longest.
+
+**Verilator stopped with an internal error on the clock bench.** `u_xs.state == u_xs.S_RAMP`
+gave 'EnumItemRef can't deref back to an Enum' once the controller had a parameter override.
+Fix: the bench compares the state with a local constant equal to S_RAMP.
+
+**What a d_cosim rewind can move.** The tt sweep logs 10 'XSPICE time is behind vtime'
+warnings, each at a crossing or a code, where ngspice shortened a step after the logic had
+run to its end, by 0.01 to 12.7 ns. A crossing inside such a step could be stored one half
+period (5 ns) off, since the controller samples CMP on both clock edges. The case was rerun
+with breakpoints every 0.5 ns from 100 ns before to 20 ns after each of the 24 stored
+crossings (schematic, tt, the sweep deck with one extra PWL source on its own node). That run
+logged 4 rewinds, none at a crossing (all at a code, 1.5 to 9.9 ns), and stored the same 24
+counts and the same 6 codes and CODE_RAW values as the run without breakpoints. A rewind can
+move at most one count by one half period, an error the time-step line of the budgets
+already carries. The sweep prints cosim_rewinds, so a change in their number shows.
+
+## Layout
+
+The three drawn cells come from one Magic script, layout/fincat_cells.tcl, which places the
+kit's devices with magic::gencell and draws every wire. What failed on the way:
+
+- **The generator's vias broke the metal rules at w = 0.3 um.** The default via placement of
+  sg13_lv_nmos and sg13_lv_pmos at w = 0.3 um failed M1.b, M2.b and V1.b, and left M1.d (area)
+  where no via sat. Fix: place the devices with `viasrc 0 viadrn 0 viagate 0` and draw the
+  Metal1 stubs and Via1 cuts by hand (switch matrix, comparator).
+- **Gate contacts crowded the source and drain.** On the 0.15u/10u mirror units the gate
+  contact's Metal1 sat 0.16 um from the source and drain contacts (M1.b); on the 0.3u/0.13u
+  switches it crowded Metal1, Metal2 and Via1. Fix: `gate_to_polycont 0.26` on the units,
+  `gate_to_polycont 0.35 botc 0` (one gate contact) on the switches.
+- **Contacts under the minimum metal area.** Source and drain contacts carried 0.063 um2 of
+  Metal1 (M1.d), and the unused second gate contact of the comparator's short devices 0.04 um2.
+  Fix: each is grown outward to at least 0.09 um2.
+- **Notches between via pads.** Two 0.4 um pads of one net 0.01 to 0.09 um apart on a 0.3 um
+  wire left a notch (M2.b, M3.b). Fix: the gap is filled; a Via2 at ND2 landing on a 0.2 um
+  source pad (V2.c1) got a 0.3 um Metal2 patch.
+- **Floating PMOS gates in LVS (40 nets against 34).** The gate contact of a w = 0.3 PMOS sits
+  0.15 um closer to the channel than that of a w = 0.6 one, and the Metal1 extension sized for
+  w = 0.6 missed it. Fix: the extension follows the width.
+- **Cells placed off their origin.** With `botc 0` or `topc 0` the generator recentres the
+  device, so source and drain sit 0.095 um off the cell's centre, and gencell places by the
+  lower left corner; under -dnull it also needs a box first. Fix: place from the measured
+  offsets, or re-place the cell with getcell at the wanted origin.
+- **The MIM generator clamps the side to 30 um.** The 36.5 um Cc came out smaller without a
+  word. Fix: `wmax 40 lmax 40` (the kit's rule allows 75 um).
+- **A tie's diffusion lands in one device's junction.** Magic gives a whole tie's area to one
+  adjacent device's as/ps (36 um2 on an AVSS dummy of the comparator's load). It fell on
+  dummies whose terminals share one net, so nothing moved; a tie beside an active device would
+  load its junction.
+- **The input pair's dummies cannot sit on AVDD.** They share the pair's n-well on TAIL, and
+  diffusion on AVDD would be forward biased into it. Fix: every terminal of those dummies is
+  on TAIL; LVS drops them as shorted.
+
+Extraction moved the block figures little (block benches at tt, schematic against
+extracted): the mirror's settling from 9.2 to 11.9 us (about 26 fF of wire on IIN and 21 fF
+on ICASC), the comparator's delay at 10 mV/us from 399 to 418 ns and its spread from 259 to
+269 ns, and on the switch matrix the capacitance of X with a path node from 4.8 to 17.4 fF and
+the charge released at a reset from 1.1 to 2.6 fC, alike on paths A and B to 0.002 fF and
+0.002 fC.
+
+## Benches
+
+**The mirror's settle_us was 'out of interval' without method=gear.** Under the trapezoidal
+rule, the capacitance at IOUT, held by an ideal source, rang by about 1.9 nA from step to step
+and hardly decayed, so the sampled current never stayed within 4 pA and `cross=LAST` found
+nothing. Fix: settling is judged on the charge over 0.5 us windows of a linearised grid, in
+which the ringing integrates to zero. The figure agrees within 0.05 us under the default
+options, reltol=1e-4, and gear (9.21 to 9.23 us, schematic, tt).
