@@ -73,9 +73,16 @@ crossings: cosim layout
 pytest:
 	python3 -m pytest -q tests
 
-# Every configuration, whole; the verdict is the last line of each.
+# Every configuration, whole and side by side (the whole circuit's clock deck sets the time);
+# each log is printed in turn, its verdict on its last line, and any run that fails fails this.
 signoff: cosim layout
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@mkdir -p $(BUILD)/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/logs/$$(basename $$config .toml).log; echo; done; \
+	exit $$status
 
 test: pytest signoff
 

@@ -1,6 +1,6 @@
 FINCAT clock: a real clock edge against the XSPICE clock, enable through the first cal 1 pair
 * Two copies of the controller on one board. The copy that drives the board is clocked by a
-* 100 ps-edge pulse through 50 Ohm and an sg13g2_buf_1 as transistors; the other copy runs on
+* 100 ps-edge clock through 50 Ohm and an sg13g2_buf_1 as transistors; the other copy runs on
 * the XSPICE oscillator of the long decks and reads the same CMP. Both are released and enabled
 * alike; tools/clock_figures.py compares the crossings that they store.
 * Needs build/cosim-clock/fincat_clock.so (make cosim).
@@ -10,24 +10,26 @@ Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {vdd}
 
 * ---- clocks ----
-* analog: rising edges on the XSPICE clock's, 100 ps edges, through 50 Ohm into the buffer
-Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {0.5/fclk - 100p} {1/fclk})
-Rclk clk_src clk_pin 50
-Xbclk clk_buf clk_pin dvdd 0 sg13g2_buf_1
-Aclkan [clk_buf] [clk_an_d] adc_clock
+* The XSPICE oscillator clocks one copy directly; its 100 ps-edge copy through 50 Ohm and the
+* buffer clocks the other, so the two clocks differ by the bridge's and the buffer's delay.
 Vclkctl clkctl 0 0
 Rclkctl clkctl 0 1k
 Aclk clkctl clk_xs_d dclock
 .model dclock d_osc cntl_array=[-1 1] freq_array=[{fclk} {fclk}] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12
+Aclkout [clk_xs_d] [clk_src] dac_clock
+.model dac_clock dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+Rclk clk_src clk_pin 50
+Xbclk clk_buf clk_pin dvdd 0 sg13g2_buf_1
+Aclkan [clk_buf] [clk_an_d] adc_clock
 
 * ---- reset and enable, through 1 kOhm with 100 ps edges ----
-* Both are released half a period away from the clock edges: the two clocks are a buffer
+* Both are released a quarter period away from the clock edges: the two clocks are a buffer
 * delay apart, and an input that changes between them starts the copies a cycle apart.
-Vrst rst_src 0 pwl(0 0 205n 0 205.1n {vdd})
+Vrst rst_src 0 pwl(0 0 202.5n 0 202.6n {vdd})
 Rrst rst_src rst_n 1k
 Crst rst_n 0 20f
-Ven en_src 0 pwl(0 0 1.005u 0 1.0051u {vdd})
+Ven en_src 0 pwl(0 0 1.0025u 0 1.0026u {vdd})
 Ren en_src en 1k
 Cen en 0 20f
 Ain [rst_n en] [rst_d en_d] adc_clock

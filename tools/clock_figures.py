@@ -19,7 +19,7 @@ crossings, or a time-out is an error: the script exits 1 and prints no figure.
 import re
 import sys
 
-from tools.sweep_figures import FIELD, REWIND
+from tools.sweep_figures import FIELD, REWIND, print_figures
 
 LINE = re.compile(r"^fincat_clock:\s+ramp\s+(.*)$")
 FIELDS = {"copy", "t_ns", "phase", "path", "hp", "timeout"}
@@ -74,15 +74,7 @@ def main(argv=None):
     if len(argv) != 1:
         print("usage: clock_figures.py RUN_LOG", file=sys.stderr)
         return 2
-    try:
-        with open(argv[0], errors="replace") as stream:
-            found = figures(stream.read())
-    except (OSError, ClockError) as error:
-        print(f"clock_figures: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value}")
-    return 0
+    return print_figures("clock_figures", argv[0], figures, ClockError)
 
 
 if __name__ == "__main__":

@@ -196,20 +196,25 @@ def figures(text, fclk=1e8):
     }
 
 
+def print_figures(tool, path, compute, error_type):
+    """Prints 'name = value' for each figure that compute makes of the log's text; 1 on an error."""
+    try:
+        with open(path, errors="replace") as stream:
+            found = compute(stream.read())
+    except (OSError, error_type) as error:
+        print(f"{tool}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("log")
     parser.add_argument("--fclk", type=float, default=float(os.environ.get("SIGNOFF_FCLK", 1e8)))
     args = parser.parse_args(argv)
-    try:
-        with open(args.log, errors="replace") as stream:
-            found = figures(stream.read(), args.fclk)
-    except (OSError, SweepError) as error:
-        print(f"sweep_figures: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("sweep_figures", args.log, lambda text: figures(text, args.fclk), SweepError)
 
 
 if __name__ == "__main__":

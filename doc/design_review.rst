@@ -1,0 +1,225 @@
+FINCAT design review
+====================
+
+The plan was reviewed before design work (DR-1 to DR-11), again after its first revision
+(R2), after the first circuit landed (R3) and before the core was drawn (R4). Each row gives
+the failing case, its severity, the fix, where the fix is shown and whether it holds.
+
+Figures come from ``signoff run signoff/fincat.toml`` (the run that CI makes) with the mirror,
+the switch matrix and the comparator extracted from their layout and fincat_bias as a
+schematic, unless another run is named. The block rows come from each block's own
+configuration, ``signoff run signoff/fincat_BLOCK.toml``, also extracted.
+
+Severity: high, the converter gives a wrong or no result; medium, a limit or budget is missed
+or a check cannot see a fault; low, documentation or margin.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 30 22 14 8
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Figure
+     - Holds
+   * - DR-1 The cascode bias leg had no return path, so zero current was a stable state.
+     - high
+     - fincat_bias gives the cascode bias from its IB_CASC leg (33 nA); the mirror has no
+       self-biased loop.
+     - Sweep: first code at every corner. Mirror bench: settling from EN_A, row
+       mirror_settle of fincat_mirror.toml.
+     - first code @FIRST_CODE@ us; settling 8.65 to 14.6 us (limit 30)
+     - yes
+   * - DR-2 Pads entered calibration charged and unequal after an abort.
+     - high
+     - Every reset closes SA, SB with RA, RB; in calibration they open one clock before the
+       ramp.
+     - Sweep: an enable dropped 5 us into conversion A, then a new enable; offset at
+       fast_hot.
+     - offset @OFFSET_FH@ % FS at fast_hot, 0 at every corner
+     - yes
+   * - DR-3 The reset residue on the sensor depended on x.
+     - medium
+     - The unselected path keeps its sensor switch closed and its node reset.
+     - Sweep: six conversions in a row, the sensor stepped while reset; switch bench: row
+       sensor_reset.
+     - INL @INL@ % FS; residue 0.014 to 1.0 uV (limit 10)
+     - yes
+   * - DR-4 Calibration noise is frozen into the offset.
+     - medium
+     - Two cal 1 pairs averaged; the noise bench prints the frozen part.
+     - Noise bench, tt and slow_hot (estimate from .noise).
+     - cal_noise @CAL_NOISE@ % FS rms
+     - yes
+   * - DR-5 The mirror's noise budget was under the thermal floor.
+     - medium
+     - Mirror budget 11 ns a 38 us ramp; the noise row is the worst of x = 0 and +0.5.
+     - Noise bench with the whole core; mirror bench sigmat_38us_ns.
+     - noise @NOISE@ % FS rms; mirror alone 11.3 ns (extracted, tt) against 11
+     - product row yes; block budget missed by 0.3 ns (design notes)
+   * - DR-6 The comparator's noise was integrated over the wrong band.
+     - high
+     - Input noise integrated from 1/(2 (t1 + t2)) to 1/(2 td); tests on white and 1/f
+       spectra.
+     - Noise bench; tests/test_noise_estimate.py.
+     - comparator part of one crossing @SIGMA_CMP@ ns at x = 0, tt
+     - yes
+   * - DR-7 Seventy whole-circuit transients would not fit in CI.
+     - medium
+     - One sweep deck calibrates once and converts six points; 14 runs.
+     - CI's total time, printed by .ci/run.
+     - whole signoff run of fincat.toml @RUN_TIME@
+     - yes
+   * - DR-8 The INL budget's rounding line was 0.03 instead of 0.061 % FS.
+     - low
+     - Budget rewritten with 0.061 for rounding.
+     - Sweep INL at the corners and in 10 samples.
+     - @INL@ % FS at the corners, @INL_MM@ % FS in the samples (limit 0.15)
+     - yes
+   * - DR-9 Capacitance on the pad side of SA, SB is outside T0, and the I R limit was false.
+     - medium
+     - SA, SB at the pad ends; at most 5 fF on the pad side; switches sized for settling.
+     - Switch bench cpad_ff; sweep code error.
+     - pad side 1.57 to 1.69 fF drawn; code error @CODE_ERR@ % FS (limit 1)
+     - yes
+   * - DR-10 An open or bridged sensor gave a believable code.
+     - high
+     - ERR when t1 + t2 - T0 is outside 1.75 to 3.25 times tA - t0a; OVR beyond +-1024.
+     - Logic bench (not built).
+     - none
+     - not built (signoff/pending)
+   * - DR-11 A failed calibration was neither repeated nor flagged.
+     - high
+     - A calibration error restarts calibration with CAL_DONE low; delta and T0 held to
+       limits.
+     - Logic bench (not built).
+     - none
+     - not built (signoff/pending)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 30 22 14 8
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Figure
+     - Holds
+   * - R2-1 The plan's T0 limit (20 % of tA) rejects its own calibration when Cp is 0.3 pF.
+     - high
+     - The limit is set from the largest extracted Cp plus the comparator's delay, about
+       40 % of tA, both sides tested.
+     - Sweep t0_over_ta_pct; the limit comes with the logic bench.
+     - T0/tA @T0TA@ % extracted
+     - not built (signoff/pending, ctrl_cal_restart)
+   * - R2-2 Frozen calibration noise can push the offset past 0.1 % FS while the offset rows
+       pass.
+     - medium
+     - Goal: offset before rounding plus three times cal_noise at most 0.1 % FS.
+     - Goal offset_3cal_noise_pct_fs of fincat.toml.
+     - @GOAL@ % FS
+     - yes
+   * - R2-3 The noise estimate left out the bias splitter.
+     - low
+     - The noise bench drives the mirror from the transistor fincat_bias.
+     - Noise bench.
+     - noise @NOISE@ % FS rms with the splitter in
+     - yes
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 30 22 14 8
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Figure
+     - Holds
+   * - R3-1 The offset rows read integer codes, which are 0 on the symmetric schematic with or
+       without a working calibration.
+     - medium
+     - The sweep prints the offsets before rounding from the stored counts, calibrated and
+       raw; the goal of R2-2 takes the calibrated one.
+     - Sweep rows offset_fine, offset_fine_mismatch, offset_uncal_fine.
+     - calibrated @FINE@ % FS at the corners, @FINE_MM@ % FS in the samples; raw up to
+       @UNCAL_MM@ % FS
+     - yes
+   * - R3-2 d_cosim takes back no step, so a crossing could be stored one half period off.
+     - low
+     - The sweep prints cosim_rewinds; the tt case was rerun with 0.5 ns breakpoints around
+       every crossing and its counts compared.
+     - Sweep cosim_rewinds; the rerun in the design notes (schematic, tt).
+     - @REWINDS@ rewinds a sweep; the rerun stored the same 24 counts and 6 codes
+     - yes
+   * - R3-3 The controller's clock has ideal edges.
+     - medium
+     - The clock deck drives the controller through 50 Ohm and an sg13g2_buf_1 from a
+       100 ps-edge pulse and compares its stored counts with a copy on the XSPICE clock.
+     - Clock deck, row clock_edge, slow_cold.
+     - @CLOCK@
+     - @CLOCK_HOLDS@
+   * - R3-4 The review table was not where the specification puts it.
+     - low
+     - One documentation folder, doc/, with this table.
+     - This file.
+     - none
+     - yes
+   * - R3-5 The ramp current is 13 % low at slow_hot, the IB_RAMP sink partly in triode.
+     - low
+     - Looked at in the crossings; no crossing lowers it further, so the sink was left.
+     - make crossings (doc/crossings.md); sweep conversion time.
+     - 34.75 nA at ss, 1.08 V, 85 C with either passives; conversion @CONV@ us (limit 75)
+     - yes, not mended
+   * - R3-6 The mirror bench's settling figure needed method=gear.
+     - low
+     - Settling is judged on the charge over 0.5 us windows, which cancels the ringing of the
+       trapezoidal rule.
+     - fincat_mirror.toml runs the bench with ngspice's default options.
+     - settling 8.65 to 14.6 us at the four corners
+     - yes
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 30 22 14 8
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Figure
+     - Holds
+   * - R4-1 A planted ramp-current fault can fail no row, since the current cancels in N.
+     - medium
+     - The model bench prints the ramp current and the comparator's delay with rows of the
+       project's own.
+     - Model bench (not built).
+     - none
+     - not built (signoff/pending, fault_circuit_ramp)
+   * - R4-2 A sign slip in the delta correction is invisible with symmetric paths.
+     - medium
+     - A logic-bench case with 20 fF more on path A.
+     - Logic bench (not built).
+     - none
+     - not built (signoff/pending, fault_logic_delta_sign)
+   * - R4-3 A sizing slip in a drawn block's schematic alone reaches only LVS.
+     - medium
+     - The slip goes into the schematic and the layout script together, rebuilt by the
+       fault's build step.
+     - Fault circuit_sizing of fincat_comparator.toml: the Miller capacitor drawn 8u x 4u.
+     - td_spread 413 ns at slow_hot (limit 400), caught
+     - yes

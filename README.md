@@ -27,56 +27,75 @@ the internal node's charge and the comparator's delay (cal 2). With the bench se
                            CA -- NC (Cc) -- CB ;  NMOS resets on X, NA, NB, NC
 ```
 
-Files: `spice/` the blocks (one a file, each device's size with its reason), `rtl/` the
-controller, `benches/` the bench top, the whole-circuit and noise decks and the block decks,
-`tools/` the measurement code (tested in `tests/`), `signoff/` the configuration, the locked
-limits and the pending list, `doc/` the datasheet, the design notes and the review table.
+Files: `spice/` the blocks (one a file, each device's size with its reason), `layout/` the
+Magic script that draws the mirror, the switch matrix and the comparator from the kit's device
+generators, `rtl/` the controller, `benches/` the bench board and top, the whole-circuit,
+clock and noise decks and the block decks, `tools/` the measurement code (tested in
+`tests/`), `signoff/` the configurations, the locked limits and the pending list,
+`crossings/` the configuration of the corners' crossings, `doc/` the datasheet, the design
+notes, the crossings' results and the review table (doc/design_review.rst).
 
 ## Results
 
-From `signoff run signoff/fincat.toml` (the run CI makes; schematic of every block, the
-controller's RTL acting in the run; no block is drawn yet, so nothing is extracted). Verdict:
-SIGNOFF OPEN, every binding row below met except those not built, which stand in
-signoff/pending. The sweep bench runs at the four corners and in 10 fixed-seed mismatch
-samples at tt; figures are the worst over them.
+From `signoff run signoff/fincat.toml`, the run that CI makes: the mirror, the switch matrix
+and the comparator simulated from their extracted layout (capacitance only), fincat_bias and
+the core's wiring as schematic with estimated wire loads, the controller's RTL acting in the
+run. Verdict: SIGNOFF OPEN, every binding row that is built met, the rest in signoff/pending.
+The sweep runs at the four corners and in 10 fixed-seed mismatch samples at tt; figures are
+the worst over them.
 
-| row | figure | limit | corners | source | run | status |
-|---|---|---|---|---|---|---|
-| offset | 0 % FS (uncalibrated: 0 % FS) | <= 0.1 | tt, slow_cold, slow_hot, fast_hot | schematic | signoff run, sweep | met on the schematic; the extracted core is pending (not drawn) |
-| offset_mismatch | 0 % FS in all 10 samples (calibrated path offset delta -10 to +10 ns, under half an LSB) | <= 0.1 | tt, 10 samples | schematic | signoff run, sweep | met on the schematic |
-| inl | 0.031 % FS (fast_hot); 0.061 % FS worst mismatch sample | <= 0.15 | all four | schematic | signoff run, sweep | met on the schematic; extracted pending |
-| conversion_time | 60.84 us (slow_hot); 52.76 us at tt | <= 75 | all four | schematic | signoff run, sweep | met |
-| first_code | 204.5 us (slow_hot); 173.94 us at tt | <= 300 | all four | schematic | signoff run, sweep | met |
-| supply_current | 3.50 uA analog (digital buffers 0.007 uA) | <= 8 | tt | schematic | signoff run, sweep | met |
-| noise | 0.0315 % FS rms (tt), 0.0288 (slow_hot) | <= 0.05 | tt, slow_hot | schematic, estimate from .noise | signoff run, noise | met |
-| model_agreement | not measured | <= 0.1 | all four | model | - | pending: no model yet |
-| function_tt | 0.317 % FS | <= 1 | tt | schematic | signoff run, sweep | met |
-| function | 0.317 % FS (tt, slow_cold, slow_hot); 0.256 (fast_hot) | <= 1 | all four | schematic | signoff run, sweep | met |
-| logic_bench, logic_reset | not measured | 0 | - | RTL | - | pending: no logic bench yet |
-| flow_setup, flow_hold, flow_route | not measured | >= 0, >= 0, 0 | - | routed netlist | - | pending: no flow yet |
-| offset_stretch (stretch) | 0 % FS | <= 0.05 | tt, 10 samples | schematic | signoff run, sweep | met, gates nothing |
-| model_inl_stretch (stretch) | not measured | <= 0.05 | - | model | - | no model yet |
-| cal_noise (the project's own, stretch) | 0.0192 % FS rms (tt), 0.0173 (slow_hot) | printed | tt, slow_hot | schematic, estimate from .noise | signoff run, noise | printed |
-| goal offset + 3 cal_noise | 0.0575 % FS | <= 0.1 | - | schematic | signoff run, goals | met |
+| row | figure | limit | corners | source | status |
+|---|---|---|---|---|---|
+| offset | 0 % FS; before rounding 0.0063 % FS (tt), 0 elsewhere; uncalibrated 0 | <= 0.1 | all four | extracted | met |
+| offset_mismatch | 0 % FS in all 10 samples; before rounding up to 0.024 % FS, uncalibrated up to 0.025 % FS | <= 0.1 | tt, 10 samples | extracted | met |
+| inl | 0 % FS at the corners; 0.046 % FS worst sample | <= 0.15 | all four | extracted | met |
+| conversion_time | 61.27 us (slow_hot); 53.13 us at tt | <= 75 | all four | extracted | met |
+| first_code | 206.77 us (slow_hot); 175.95 us at tt | <= 300 | all four | extracted | met |
+| supply_current | 3.50 uA analog (digital buffers 0.007 uA) | <= 8 | tt | extracted | met |
+| noise | 0.0312 % FS rms (tt), 0.0286 (slow_hot) | <= 0.05 | tt, slow_hot | extracted, estimate from .noise | met |
+| model_agreement | not measured | <= 0.1 | all four | model | pending: no model yet |
+| function_tt | 0.317 % FS | <= 1 | tt | extracted | met |
+| function | 0.317 % FS at every corner | <= 1 | all four | extracted | met |
+| logic_bench, logic_reset | not measured | 0 | - | RTL | pending: no logic bench yet |
+| flow_setup, flow_hold, flow_route | not measured | >= 0, >= 0, 0 | - | routed netlist | pending: no flow yet |
+| offset_stretch (stretch) | 0 % FS | <= 0.05 | tt, 10 samples | extracted | met, gates nothing |
+| model_inl_stretch (stretch) | not measured | <= 0.05 | - | model | no model yet |
+| cal_noise (own, stretch) | 0.0190 % FS rms (tt), 0.0172 (slow_hot) | printed | tt, slow_hot | extracted, estimate from .noise | printed |
+| goal offset before rounding + 3 cal_noise | 0.024 + 3 x 0.0190 = 0.081 % FS | <= 0.1 | - | extracted | met |
+| clock_edge (own) | @CLOCK@ | 0 | slow_cold | extracted | @CLOCK_STATUS@ |
 
-Other figures of the same run: calibrated full scale 1628 codes (fast_hot 1630) against 1638.4
-ideal, a gain of -0.6 % of reading from the comparator's slower delay on the sensor ramps than
-in cal 2; T0/tA (cal 2 over one cal 1 ramp) 3.6 to 5.4 %; ramp node capacitance Cp (X with
-NA) 25 fF at tt (noise bench); the sweep's codes are drawn in doc/transfer.png. One sweep
-simulates 900 us (the last code at 575.7 us at tt) in 94.6 s of ngspice analysis at tt, about
-9.5 simulated us per CPU second, with 14 sweeps sharing the 8 cores; the whole `signoff run`
-took 3 min 9 s on 8 cores. The datasheet is doc/datasheet.md.
+The drawn blocks, each from `signoff run signoff/fincat_BLOCK.toml` (extracted, four corners):
+
+| block | size (um) | DRC, LVS | own row | worst figure | limit |
+|---|---|---|---|---|---|
+| fincat_mirror | 27.2 x 15.2 | 0 errors, match | mirror_settle: ramp current within 0.01 % after EN_A | 14.6 us (fast_hot) | 30 us |
+| fincat_switches | 44.8 x 55.6 | 0 errors, match | sensor_reset: 3.8 pF sensor side after 1 us of reset | 1.00 uV (fast_hot) | 10 uV |
+| fincat_comparator | 30.2 x 23.6 | 0 errors, match | td_spread: delay at 10 mV/us less that at 130 mV/us | 294 ns (slow_hot) | 400 ns |
+
+The comparator's configuration also holds two planted faults, both caught: its Miller
+capacitor drawn twice its size in schematic and layout (td_spread 413 ns at slow_hot) and a
+dropped via stack at its bottom plate (LVS: 14 nets against 13). The cells are drawn in
+doc/layout.png (tools/plot_layout.py).
+
+Other figures of the same run: calibrated full scale 1628 codes against 1638.4 ideal, a gain of
+-0.6 % of reading from the comparator's longer delay on the sensor ramps than in cal 2; T0/tA
+5.1 to 7.1 %; the ramp node's capacitance Cp (X with NA) 37 fF at tt (noise bench, 25 fF on
+the schematic); 5 to 20 d_cosim rewinds a sweep. One sweep simulates 900 us in about 60 s of
+CPU (about 15 simulated us a CPU second); the clock deck, with its analog clock, takes about
+25 s of CPU a simulated us and sets the length of the run: @RUN_TIME@. The corners'
+crossings are in doc/crossings.md, the datasheet in doc/datasheet.md.
 
 ## Use
 
-Two commands on a fresh machine of this kind (Debian with ngspice 45, Verilator, the IHP kit
-under $PDK_ROOT and `signoff`):
+Two commands on a fresh machine of this kind (Debian with ngspice 45, Verilator, Magic,
+Netgen, KLayout, the IHP kit under $PDK_ROOT and `signoff`):
 
     make sweep        # the main job: the whole circuit at tt, printing each code
     bash .ci/run      # installs the Python packages the tests use, then runs `make test`
 
-`make test` is the test command: pytest on the measurement code, then `signoff run` whole on
-each configuration in signoff/. `make sweep CORNER=slow_hot` runs another corner.
+`make test` is the test command: pytest on the measurement code, then `make layout` and
+`signoff run` whole on each configuration in signoff/. `make sweep CORNER=slow_hot` runs
+another corner; `make crossings` runs the corners' crossings, outside CI.
 
 The project needs the machine's sign-off command, `signoff` (read `signoff help`); it is not
 part of this repository and nothing here replaces or wraps its checks. The last line of each
