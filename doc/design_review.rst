@@ -32,7 +32,7 @@ Plan review
        self-biased loop.
      - Sweep: first code at every corner. Mirror bench: settling from EN_A, row
        mirror_settle of fincat_mirror.toml.
-     - first code @FIRST_CODE@ us; settling 8.65 to 14.6 us (limit 30)
+     - first code 172.1 to 206.8 us; settling 8.65 to 14.6 us (limit 30)
      - yes
    * - DR-2 Pads entered calibration charged and unequal after an abort.
      - high
@@ -40,51 +40,51 @@ Plan review
        ramp.
      - Sweep: an enable dropped 5 us into conversion A, then a new enable; offset at
        fast_hot.
-     - offset @OFFSET_FH@ % FS at fast_hot, 0 at every corner
+     - offset 0 % FS at fast_hot, 0 at every corner
      - yes
    * - DR-3 The reset residue on the sensor depended on x.
      - medium
      - The unselected path keeps its sensor switch closed and its node reset.
      - Sweep: six conversions in a row, the sensor stepped while reset; switch bench: row
        sensor_reset.
-     - INL @INL@ % FS; residue 0.014 to 1.0 uV (limit 10)
+     - INL 0 % FS; residue 0.014 to 1.0 uV (limit 10)
      - yes
    * - DR-4 Calibration noise is frozen into the offset.
      - medium
      - Two cal 1 pairs averaged; the noise bench prints the frozen part.
      - Noise bench, tt and slow_hot (estimate from .noise).
-     - cal_noise @CAL_NOISE@ % FS rms
+     - cal_noise 0.0190 (tt), 0.0172 (slow_hot) % FS rms
      - yes
    * - DR-5 The mirror's noise budget was under the thermal floor.
      - medium
      - Mirror budget 11 ns a 38 us ramp; the noise row is the worst of x = 0 and +0.5.
      - Noise bench with the whole core; mirror bench sigmat_38us_ns.
-     - noise @NOISE@ % FS rms; mirror alone 11.3 ns (extracted, tt) against 11
+     - noise 0.0312 (tt), 0.0286 (slow_hot) % FS rms; mirror alone 11.3 ns (extracted, tt) against 11
      - product row yes; block budget missed by 0.3 ns (design notes)
    * - DR-6 The comparator's noise was integrated over the wrong band.
      - high
      - Input noise integrated from 1/(2 (t1 + t2)) to 1/(2 td); tests on white and 1/f
        spectra.
      - Noise bench; tests/test_noise_estimate.py.
-     - comparator part of one crossing @SIGMA_CMP@ ns at x = 0, tt
+     - comparator part of one crossing 4.7 ns at x = 0, tt
      - yes
    * - DR-7 Seventy whole-circuit transients would not fit in CI.
      - medium
      - One sweep deck calibrates once and converts six points; 14 runs.
      - CI's total time, printed by .ci/run.
-     - whole signoff run of fincat.toml @RUN_TIME@
+     - whole signoff run of fincat.toml 27 min 36 s on 8 cores, of which the clock deck (R3-3) takes 25 min; the 14 sweeps take about 4 min
      - yes
    * - DR-8 The INL budget's rounding line was 0.03 instead of 0.061 % FS.
      - low
      - Budget rewritten with 0.061 for rounding.
      - Sweep INL at the corners and in 10 samples.
-     - @INL@ % FS at the corners, @INL_MM@ % FS in the samples (limit 0.15)
+     - 0 % FS at the corners, 0.046 % FS in the samples (limit 0.15)
      - yes
    * - DR-9 Capacitance on the pad side of SA, SB is outside T0, and the I R limit was false.
      - medium
      - SA, SB at the pad ends; at most 5 fF on the pad side; switches sized for settling.
      - Switch bench cpad_ff; sweep code error.
-     - pad side 1.57 to 1.69 fF drawn; code error @CODE_ERR@ % FS (limit 1)
+     - pad side 1.57 to 1.69 fF drawn; code error 0.317 % FS (limit 1)
      - yes
    * - DR-10 An open or bridged sensor gave a believable code.
      - high
@@ -118,20 +118,20 @@ Second review
      - The limit is set from the largest extracted Cp plus the comparator's delay, about
        40 % of tA, both sides tested.
      - Sweep t0_over_ta_pct; the limit comes with the logic bench.
-     - T0/tA @T0TA@ % extracted
+     - T0/tA 5.1 to 7.1 % extracted
      - not built (signoff/pending, ctrl_cal_restart)
    * - R2-2 Frozen calibration noise can push the offset past 0.1 % FS while the offset rows
        pass.
      - medium
      - Goal: offset before rounding plus three times cal_noise at most 0.1 % FS.
      - Goal offset_3cal_noise_pct_fs of fincat.toml.
-     - @GOAL@ % FS
+     - 0.024 + 3 x 0.0190 = 0.081 % FS
      - yes
    * - R2-3 The noise estimate left out the bias splitter.
      - low
      - The noise bench drives the mirror from the transistor fincat_bias.
      - Noise bench.
-     - noise @NOISE@ % FS rms with the splitter in
+     - noise 0.0312 (tt), 0.0286 (slow_hot) % FS rms with the splitter in
      - yes
 
 Review of the first circuit
@@ -153,23 +153,23 @@ Review of the first circuit
      - The sweep prints the offsets before rounding from the stored counts, calibrated and
        raw; the goal of R2-2 takes the calibrated one.
      - Sweep rows offset_fine, offset_fine_mismatch, offset_uncal_fine.
-     - calibrated @FINE@ % FS at the corners, @FINE_MM@ % FS in the samples; raw up to
-       @UNCAL_MM@ % FS
+     - calibrated 0.0063 % FS at the corners, 0.024 % FS in the samples; raw up to
+       0.025 % FS
      - yes
    * - R3-2 d_cosim takes back no step, so a crossing could be stored one half period off.
      - low
      - The sweep prints cosim_rewinds; the tt case was rerun with 0.5 ns breakpoints around
        every crossing and its counts compared.
      - Sweep cosim_rewinds; the rerun in the design notes (schematic, tt).
-     - @REWINDS@ rewinds a sweep; the rerun stored the same 24 counts and 6 codes
+     - 5 to 20 rewinds a sweep; the rerun stored the same 24 counts and 6 codes
      - yes
    * - R3-3 The controller's clock has ideal edges.
      - medium
      - The clock deck drives the controller through 50 Ohm and an sg13g2_buf_1 from a
        100 ps-edge pulse and compares its stored counts with a copy on the XSPICE clock.
      - Clock deck, row clock_edge, slow_cold.
-     - @CLOCK@
-     - @CLOCK_HOLDS@
+     - no count moved: both copies stored 4640 (cal 1 A) and 4639 (cal 1 B) at slow_cold
+     - yes
    * - R3-4 The review table was not where the specification puts it.
      - low
      - One documentation folder, doc/, with this table.
@@ -180,7 +180,7 @@ Review of the first circuit
      - low
      - Looked at in the crossings; no crossing lowers it further, so the sink was left.
      - make crossings (doc/crossings.md); sweep conversion time.
-     - 34.75 nA at ss, 1.08 V, 85 C with either passives; conversion @CONV@ us (limit 75)
+     - 34.75 nA at ss, 1.08 V, 85 C with either passives; conversion 61.3 us (limit 75)
      - yes, not mended
    * - R3-6 The mirror bench's settling figure needed method=gear.
      - low

@@ -62,7 +62,7 @@ the worst over them.
 | model_inl_stretch (stretch) | not measured | <= 0.05 | - | model | no model yet |
 | cal_noise (own, stretch) | 0.0190 % FS rms (tt), 0.0172 (slow_hot) | printed | tt, slow_hot | extracted, estimate from .noise | printed |
 | goal offset before rounding + 3 cal_noise | 0.024 + 3 x 0.0190 = 0.081 % FS | <= 0.1 | - | extracted | met |
-| clock_edge (own) | @CLOCK@ | 0 | slow_cold | extracted | @CLOCK_STATUS@ |
+| clock_edge (own) | 0 half periods: both copies stored 4640 (cal 1 A) and 4639 (cal 1 B) at slow_cold | 0 | slow_cold | extracted | met |
 
 The drawn blocks, each from `signoff run signoff/fincat_BLOCK.toml` (extracted, four corners):
 
@@ -82,7 +82,7 @@ Other figures of the same run: calibrated full scale 1628 codes against 1638.4 i
 5.1 to 7.1 %; the ramp node's capacitance Cp (X with NA) 37 fF at tt (noise bench, 25 fF on
 the schematic); 5 to 20 d_cosim rewinds a sweep. One sweep simulates 900 us in about 60 s of
 CPU (about 15 simulated us a CPU second); the clock deck, with its analog clock, takes about
-25 s of CPU a simulated us and sets the length of the run: @RUN_TIME@. The corners'
+25 s of CPU a simulated us and sets the length of the run: 27 min 36 s on 8 cores (the clock deck alone 1,508 s of CPU). The corners'
 crossings are in doc/crossings.md, the datasheet in doc/datasheet.md.
 
 ## Use
