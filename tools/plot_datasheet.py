@@ -44,7 +44,7 @@ def transfer(folder, out):
         bottom.plot(xs, [c - 2048 * sweep_figures.ideal_n(v) for v, c in points], "o-", ms=4, label=corner)
     top.set_ylabel("CODE")
     top.legend(fontsize=8)
-    top.set_title("FINCAT transfer, schematic, sweep bench", fontsize=10)
+    top.set_title("FINCAT transfer, extracted core, sweep bench", fontsize=10)
     bottom.set_ylabel("CODE - 2048 N (LSB)")
     bottom.set_xlabel("sensor x  (Ca, Cb = 2 pF (1 +- x), 0.5 pF pads)")
     for axis in (top, bottom):
