@@ -121,7 +121,8 @@ warnings, each at a crossing or a code, where ngspice shortened a step after the
 run to its end, by 0.01 to 12.7 ns. A crossing inside such a step could be stored one half
 period (5 ns) off, since the controller samples CMP on both clock edges. The case was rerun
 with breakpoints every 0.5 ns from 100 ns before to 20 ns after each of the 24 stored
-crossings (schematic, tt, the sweep deck with one extra PWL source on its own node). That run
+crossings (schematic, tt, the sweep deck with one extra PWL source on its own node, and the
+controller as it was before the half-period fix above). That run
 logged 4 rewinds, none at a crossing (all at a code, 1.5 to 9.9 ns), and stored the same 24
 counts and the same 6 codes and CODE_RAW values as the run without breakpoints. A rewind can
 move at most one count by one half period, an error the time-step line of the budgets
