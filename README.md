@@ -82,7 +82,7 @@ Other figures of the same run: calibrated full scale 1628 codes against 1638.4 i
 5.1 to 7.1 %; the ramp node's capacitance Cp (X with NA) 37 fF at tt (noise bench, 25 fF on
 the schematic); 5 to 20 d_cosim rewinds a sweep. One sweep simulates 900 us in about 60 s of
 CPU (about 15 simulated us a CPU second); the clock deck, with its analog clock, takes about
-25 s of CPU a simulated us and sets the length of the run: 27 min 36 s on 8 cores (the clock deck alone 1,508 s of CPU). The corners'
+25 s of CPU a simulated us and sets the length of the run: 27 min 36 s on 8 cores (the clock deck alone 1,508 s of CPU); `.ci/run` in a fresh clone took 1,777 s. The corners'
 crossings are in doc/crossings.md, the datasheet in doc/datasheet.md.
 
 ## Use
