@@ -63,12 +63,14 @@ noise:
 # Each run's figures go to build/crossings/BENCH-CORNER.txt; a failed run leaves its log and
 # fails the target at the end.
 crossings: cosim layout
-	@mkdir -p $(BUILD)/crossings
+	@rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
 	@for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do echo "$$bench $$corner"; done; done | \
 	xargs -P $(JOBS) -n 2 sh -c 'signoff sim $(CROSS_CONFIG) $$0 --corner $$1 --samples 0 \
-	    --out $(BUILD)/crossings/$$0-$$1 -j 1 > $(BUILD)/crossings/$$0-$$1.txt 2>&1 || echo "crossings: $$0 at $$1 failed"'
+	    --out $(BUILD)/crossings/$$0-$$1 -j 1 > $(BUILD)/crossings/$$0-$$1.txt 2>&1 || \
+	    { echo "crossings: $$0 at $$1 failed"; touch $(BUILD)/crossings/$$0-$$1.failed; }'
 	@grep -h -e '^[a-z]* x_' -e '^row' $(BUILD)/crossings/*.txt
-	@! grep -l -e 'failed' -e 'missed' -e 'Error' $(BUILD)/crossings/*.txt
+	@! ls $(BUILD)/crossings/*.failed 2>/dev/null
+	@! grep -l -e 'missed' -e 'Error' $(BUILD)/crossings/*.txt
 
 pytest:
 	python3 -m pytest -q tests
