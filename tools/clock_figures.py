@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the clock deck, from the 'fincat_clock:' lines in its log.
 
-    python3 tools/clock_figures.py RUN_LOG
+    python3 -m tools.clock_figures RUN_LOG     (from the project's root)
 
 Two controllers run side by side, one on a real clock edge through the kit's buffer (copy an)
 and one on the XSPICE clock of the long decks (copy xs). Each logs the crossings it stores.
@@ -72,7 +72,7 @@ def figures(text):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        print("usage: clock_figures.py RUN_LOG", file=sys.stderr)
+        print("usage: python3 -m tools.clock_figures RUN_LOG", file=sys.stderr)
         return 2
     return print_figures("clock_figures", argv[0], figures, ClockError)
 

@@ -156,9 +156,11 @@ def figures(text, fclk=1e8):
         raise SweepError("calibration needs the crossings A, B, A, B of cal 1 and A, B of cal 2")
     if any(ramp["timeout"] for ramp in cal1 + cal2):
         raise SweepError("a calibration ramp timed out")
-    ta = sum(ramp["hp"] for ramp in cal1 if ramp["path"] == "A") / 2 * half_ns
-    tb = sum(ramp["hp"] for ramp in cal1 if ramp["path"] == "B") / 2 * half_ns
-    t0 = sum(ramp["hp"] for ramp in cal2) * half_ns
+    # stored counts in half periods, then in ns
+    ta_hp = sum(ramp["hp"] for ramp in cal1 if ramp["path"] == "A") / 2
+    tb_hp = sum(ramp["hp"] for ramp in cal1 if ramp["path"] == "B") / 2
+    t0_hp = sum(ramp["hp"] for ramp in cal2)
+    ta, tb, t0 = ta_hp * half_ns, tb_hp * half_ns, t0_hp * half_ns
 
     # the conversion of the code at x = 0: the last A and B crossings before it
     before = [fields for kind, fields in after if kind == "ramp" and fields["t_ns"] <= zero["t_ns"]]
@@ -167,9 +169,7 @@ def figures(text, fclk=1e8):
     if any(ramp["timeout"] for ramp in before[-2:]):
         raise SweepError("a ramp of the conversion at x = 0 timed out")
     t1, t2 = before[-2]["hp"], before[-1]["hp"]
-    delta_hp = (ta - tb) / half_ns
-    t0_hp = t0 / half_ns
-    fine_cal = 2048 * (t1 - t2 - delta_hp) / (t1 + t2 - t0_hp)
+    fine_cal = 2048 * (t1 - t2 - (ta_hp - tb_hp)) / (t1 + t2 - t0_hp)
     fine_raw = 2048 * (t1 - t2) / (t1 + t2)
     for name, fine, code in (("code", fine_cal, zero["code"]), ("raw", fine_raw, zero["raw"])):
         if abs(fine - code) > 0.5 + 1e-9:
