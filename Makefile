@@ -1,14 +1,10 @@
-# FINCAT: build what the benches need, run the main job, run the tests.
-#   make sweep    the whole circuit at typical: calibration and six conversions, its codes
-#   make test     pytest on the measurement code, then signoff run on each configuration
-#   make cosim    the controller and the bench logic compiled for ngspice's d_cosim
-#   make layout   the drawn cells of the analog core, as GDS under build/layout
 SHELL := /bin/bash
 BUILD := build
 CORNER ?= tt
 
 RTL     := rtl/fincat_ctrl.sv
-COSIM   := $(BUILD)/cosim/fincat_cosim.so $(BUILD)/cosim-clock/fincat_clock.so
+COSIM   := $(BUILD)/cosim/fincat_cosim.so $(BUILD)/cosim-clock/fincat_clock.so \
+           $(BUILD)/cosim-point/fincat_point.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -33,6 +29,7 @@ cosim: $(COSIM)
 # top file includes the sources.
 $(BUILD)/cosim/fincat_cosim.so: $(RTL) benches/fincat_cosim.sv
 $(BUILD)/cosim-clock/fincat_clock.so: $(RTL) benches/fincat_clock.sv
+$(BUILD)/cosim-point/fincat_point.so: $(RTL) benches/fincat_cosim.sv benches/fincat_point.sv
 $(COSIM):
 	@rm -rf $(dir $@) && mkdir -p $(dir $@)
 	printf '`include "%s"\n' $(abspath $^) > $(basename $@).v

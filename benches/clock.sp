@@ -1,9 +1,4 @@
 FINCAT clock: a real clock edge against the XSPICE clock, enable through the first cal 1 pair
-* Two copies of the controller on one board. The copy that drives the board is clocked by a
-* 100 ps-edge clock through 50 Ohm and an sg13g2_buf_1 as transistors; the other copy runs on
-* the XSPICE oscillator of the long decks and reads the same CMP. Both are released and enabled
-* alike; tools/clock_figures.py compares the crossings that they store.
-* Needs build/cosim-clock/fincat_clock.so (make cosim).
 .include fincat_board.spice
 
 Vavdd avdd 0 {vdd}

@@ -1,10 +1,6 @@
 fincat_comparator block bench: ramp delay at five slopes, supply current, trip-point noise
-* Five copies of the comparator, one per ramp slope (5, 10, 17, 130, 150 mV/us), each with its
-* own VR network (0.4 V through 10 kOhm, 10 pF), its own 250 nA bias sink and one
-* sg13g2_buf_1 on OUT. The 10 mV/us copy has its own supply, for the current figures.
-* Time line: EN_A low to 2 us (disabled), high from 2 us; ramps from 0 V start at 12 us and
-* stop at 0.45 V; EN_A falls at 104 us (OUT must fall, current must stop).
-* DC and .noise use the sources' DC values: EN_A high, bias on, INP at the trip point.
+* One comparator a slope, each with its own VR network and bias sink; the 10 mV/us copy
+* has its own supply for the current figures. DC and .noise use the sources' DC values.
 
 .include ../spice/fincat_comparator.spice
 

@@ -1,6 +1,3 @@
-* FINCAT bench board: fincat_core as transistors, the bench sensor and references, and the
-* kit's sg13g2 buffer cells at the digital boundary. Digital ports carry the controller's
-* switch and enable outputs, the sensor's step bits and CMP; the logic sits outside.
 .include ../spice/fincat_core.spice
 
 .subckt fincat_board avdd dvdd

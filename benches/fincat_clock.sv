@@ -1,5 +1,4 @@
-// Bench logic of the clock deck: two copies of the controller on one CMP, one clocked through
-// the kit's buffer from an analog clock and driving the board, one on the XSPICE clock.
+// Bench logic of the clock deck: two controllers on one CMP, on a buffered and an ideal clock.
 `timescale 1ns / 1ps
 `default_nettype none
 

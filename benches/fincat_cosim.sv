@@ -1,13 +1,11 @@
-// Bench logic for the whole-circuit decks, compiled by Verilator (ngspice's vlnggen) into
-// the library that ngspice's d_cosim loads.
-// It holds the product controller (rtl/fincat_ctrl.sv) and the bench's own sequencer:
-// the enable pin, the sensor's x schedule, and a log line for each event, which
-// tools/sweep_figures.py reads. d_cosim maps one input vector and one output vector, MSB
-// first, onto the node lists of the deck's instance.
+// Bench logic of the whole-circuit decks: the controller and the bench sequencer, for d_cosim.
 `timescale 1ns / 1ps
 `default_nettype none
 
-module fincat_cosim (
+module fincat_cosim #(
+    parameter bit ABORT = 1'b1,  // the first enable is dropped in its first conversion
+    parameter int FIRST = 0      // the schedule's first entry (5: one conversion at x = +0.25)
+) (
     input  wire [3:0]  din,   // clk rst_n en cmp
     output wire [18:0] dout   // sw[9:0] en_a en_cmd n_a[2:0] n_b[2:0] valid
 );
@@ -48,8 +46,8 @@ module fincat_cosim (
     reg        en_cmd = 1'b0;
     reg [1:0]  stage = 2'd0;        // 0: before enable, 1: first enable, 2: off, 3: second
     reg [31:0] mark = '0;
-    reg [31:0] k = '0;              // conversions given since the second enable
-    reg signed [2:0] xq = XQ(0);
+    reg [31:0] k = FIRST;           // the schedule's entry of the next code
+    reg signed [2:0] xq = XQ(FIRST);
     reg        sw_rx_q = 1'b1;
 
     wire [31:0] t_ns = cyc * PERIOD_NS;
@@ -59,7 +57,7 @@ module fincat_cosim (
         sw_rx_q <= sw[9];
         case (stage)
             2'd0: if (cyc == ENABLE_AT) begin
-                en_cmd <= 1'b1; stage <= 2'd1;
+                en_cmd <= 1'b1; stage <= ABORT ? 2'd1 : 2'd3;
                 $display("fincat_bench: enable t_ns=%0d", t_ns);
             end
             2'd1: begin

@@ -1,11 +1,3 @@
-* FINCAT bench top: the simulated whole circuit that the sweep deck includes. The board
-* (fincat_core as transistors, the bench sensor, the kit's buffer cells) with the controller
-* rtl/fincat_ctrl.sv and the bench sequencer benches/fincat_cosim.sv in d_cosim.
-* The logic is compiled by Verilator into a library that d_cosim loads (make cosim). It runs
-* event by event on its inputs, so it never runs ahead of the analog time: Icarus through
-* ivlng was tried first and printed 'time reversal' errors wherever ngspice shortened a step
-* that the logic had already run to (doc/design-notes.md).
-* Parameters from the corner: vdd, vr, iref, fclk.
 .include fincat_board.spice
 
 * ---- supplies: AVDD is the analog supply whose current is a figure; DVDD feeds the buffers ----
@@ -32,11 +24,11 @@ Ain [rst_n en] [rst_d en_d] adc_top
 .model adc_top adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 
 * ---- the logic ----
+* the including deck gives the d_cosim model of fincat_logic
 Actrl [clk_d rst_d en_d cmp_d]
 + [sw9_d sw8_d sw7_d sw6_d sw5_d sw4_d sw3_d sw2_d sw1_d sw0_d ena_d encmd_d
 + na2_d na1_d na0_d nb2_d nb1_d nb0_d valid_d]
 + fincat_logic
-.model fincat_logic d_cosim simulation="$ROOT/build/cosim/fincat_cosim.so"
 
 * ---- the board ----
 Xboard avdd dvdd sw9_d sw8_d sw7_d sw6_d sw5_d sw4_d sw3_d sw2_d sw1_d sw0_d ena_d

@@ -1,11 +1,4 @@
-* FINCAT ramp current source bench: fincat_bias + fincat_mirror wired as in the product
-* (IB_RAMP -> IIN, IB_CASC -> ICASC); IREF fed from AVDD by 1 uA with 100 MOhm beside it;
-* IB_CMP loaded by a PMOS diode (the comparator's bias input) on its own supply, so AVDD
-* carries the reference, the splitter's ramp and cascode legs, and the mirror.
-* IOUT is held by a voltage source through a 0 V sense source.
-* Figures: iout_na, iout_var_pct, settle_us, iavdd_ua, imirror_na, ib_casc_na, ib_cmp_na,
-* iout_off_pa (IOUT while disabled), in_1k_fa, in_100k_fa, sigmat_38us_ns; the output noise spectrum goes to mirror_noise.txt.
-
+FINCAT ramp current source: fincat_bias and fincat_mirror wired as in the core
 .include ../spice/fincat_bias.spice
 .include ../spice/fincat_mirror.spice
 

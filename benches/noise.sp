@@ -1,15 +1,7 @@
 FINCAT noise: .noise of the ramp current and of the comparator, for the estimate of N's noise
-* ngspice has no periodic noise analysis: tools/noise_estimate.py (the post) turns these
-* spectra into the noise of N per conversion and the frozen calibration noise (DR-4 to DR-6).
-* Part 1, the ramp: the four blocks wired as in fincat_core, the ramp node X held at 0.2 V
-*   by a source; the noise current into X from the whole core (the bias splitter's leg, the
-*   mirror, the switches, the comparator's input) through a noiseless current sense.
-*   The switches as in cal 2, path A (PA closed, RB and RC holding NB and NC, sensors open):
-*   an AC point gives the capacitance Cp of X with NA.
-* Part 2, the comparator at its trip point, fed by its own bias splitter: input-referred
-*   noise from a .noise run at the trip point found by two DC sweeps.
-* Part 3, the comparator's delay for a ramp of 25 mV/us (faster than any conversion's
-*   ramp, so the band 1/(2 td) is not too narrow), from a transient.
+* ngspice has no periodic noise analysis, so tools/noise_estimate.py turns these spectra into
+* the noise of N per conversion and the frozen calibration noise.
+
 .include ../spice/fincat_bias.spice
 .include ../spice/fincat_mirror.spice
 .include ../spice/fincat_switches.spice

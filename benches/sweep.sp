@@ -1,10 +1,6 @@
 FINCAT sweep: abort, enable, calibration, six conversions, whole circuit on transistors
-* An enable that is dropped 5 us into the first conversion's A ramp (DR-2), enable again,
-* calibration, then conversions at x = +0.5, +0.5, -0.5, -0.25, 0, +0.25, the sensor stepped
-* at each VALID while both paths are held in reset (DR-3, DR-7). The bench logic prints one
-* 'fincat_bench:' line for each event; tools/sweep_figures.py turns them into the figures.
-* Needs build/cosim/fincat_cosim.so (make cosim).
 .include fincat_top.spice
+.model fincat_logic d_cosim simulation="$ROOT/build/cosim/fincat_cosim.so"
 
 .control
 set num_threads=1

@@ -1,15 +1,6 @@
-* FINCAT switch matrix bench: sensor reset settling, charge released onto X, Cc, off-leakage, pad capacitance
-*
-* Five copies of fincat_switches, each in one state of the sequence; every control comes
-* from a 100 ps-edge pulse (or a held level) through its own sg13g2_buf_2 on DVDD.
-*   xs   sensor reset: PADA side precharged to 0.4 V, then PA opens and RX, RA close;
-*        the 3.8 pF pad side discharges through SA and RA alone (path B held reset)
-*   xqa  cal 2 A: PA closed, SA and SB open one clock before RX and RA are released;
-*        0.3 pF on X, then a 40 nA bench ramp to 0.4 V (charge and capacitance)
-*   xqb  the same for path B (PB, RX and RB)
-*   xc1  cal 1 A: PA and CA closed, RX, RA and RC released, 40 nA ramp: Cc
-*   xl   held states for .op leakage (X forced to 0.4 V) and .ac pad capacitance
-* Bench sensor on each pad: pin, 0.5 pF to ground, 1 kOhm, sensor capacitor to ground.
+FINCAT switch matrix: sensor reset, charge released onto X, Cc, off-leakage, pad capacitance
+* One copy of fincat_switches for each state of the sequence, every control through its own
+* sg13g2_buf_2 with 100 ps edges.
 
 .include ../spice/fincat_switches.spice
 

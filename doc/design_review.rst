@@ -89,16 +89,19 @@ Plan review
    * - DR-10 An open or bridged sensor gave a believable code.
      - high
      - ERR when t1 + t2 - T0 is outside 1.75 to 3.25 times tA - t0a; OVR beyond +-1024.
-     - Logic bench (not built).
-     - none
-     - not built (signoff/pending)
+     - Logic bench (model in Icarus): sensor A open, side B open, both open, pads bridged,
+       7 pF in all, codes at x = -0.7, +0.65, +0.7.
+     - window ratios 1.49, 1.24, 0.01, time-out, 3.45: ERR and no code in each; OVR at
+       -0.7, +0.65, +0.7 only; 0 failures
+     - yes
    * - DR-11 A failed calibration was neither repeated nor flagged.
      - high
      - A calibration error restarts calibration with CAL_DONE low; delta and T0 held to
-       limits.
-     - Logic bench (not built).
-     - none
-     - not built (signoff/pending)
+       limits; ERR clears only with CAL_DONE high.
+     - Logic bench: CMP high at the start of each of the six calibration ramps, a time-out in
+       cal 2 A, |delta| over 2 % of tA, an abort in every phase.
+     - every case restarts and recovers with a correct code; 0 failures
+     - yes
 
 Second review
 -------------
@@ -117,9 +120,10 @@ Second review
      - high
      - The limit is set from the largest extracted Cp plus the comparator's delay, about
        40 % of tA, both sides tested.
-     - Sweep t0_over_ta_pct; the limit comes with the logic bench.
-     - T0/tA 5.1 to 7.1 % extracted
-     - not built (signoff/pending, ctrl_cal_restart)
+     - Sweep t0_over_ta_pct; logic bench with the model's cal 2 capacitance moved to each
+       side of the limit.
+     - T0/tA 5.1 to 7.1 % extracted; 39.80 % accepted, 40.18 % refused and restarted
+     - yes
    * - R2-2 Frozen calibration noise can push the offset past 0.1 % FS while the offset rows
        pass.
      - medium
@@ -213,9 +217,10 @@ Review of the revised plan
    * - R4-2 A sign slip in the delta correction is invisible with symmetric paths.
      - medium
      - A logic-bench case with 20 fF more on path A.
-     - Logic bench (not built).
-     - none
-     - not built (signoff/pending, fault_logic_delta_sign)
+     - Logic bench: delta 200 ns, codes at x = -0.5, 0, +0.5 checked exactly; fault
+       logic_delta_sign of fincat.toml.
+     - with the slip x = 0 reads 16 and +-0.5 read 830 and -798: 4 failures, caught
+     - yes
    * - R4-3 A sizing slip in a drawn block's schematic alone reaches only LVS.
      - medium
      - The slip goes into the schematic and the layout script together, rebuilt by the

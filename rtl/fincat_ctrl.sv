@@ -1,20 +1,4 @@
-// fincat_ctrl: sequencer, crossing timer and divider of the FINCAT capacitance-to-digital
-// front end (sg13g2_stdcell). See doc/datasheet.md for the sequence.
-//
-// Time is counted in half periods of CLK (5 ns at 100 MHz): CMP is synchronised by two flops
-// on each clock edge, and the first of the two synchronised samples that reads high gives the
-// crossing. A fixed latency of the synchronisers is the same in every ramp, so it cancels in
-// t1 - t2 and is part of T0 in t1 + t2.
-//
-// Sequence after EN rises: settle (every node reset, sensor pads reset through SA, SB);
-// cal 1 (Cc through path A, then path B, twice: delta = mean(tA - tB)); cal 2 (both sensor
-// switches open: T0 = t0a + t0b); then conversions A, B while EN stays high:
-//   CODE     = round(2048 (t1 - t2 - delta) / (t1 + t2 - T0)), saturated to -2048..2047
-//   CODE_RAW = round(2048 (t1 - t2) / (t1 + t2))
-// EN low or RST_N low aborts at once: every node reset, path and calibration switches open,
-// EN_A low.
-// Not built yet (listed in signoff/pending): the plausibility window of t1 + t2 - T0, OVR,
-// the plausibility limits of delta and T0, and calibration restart. OVR is held low.
+// fincat_ctrl: sequencer, crossing timer, divider and error checks of the FINCAT front end.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -34,15 +18,13 @@ module fincat_ctrl #(
     output reg         valid,     // one clock high with each new CODE
     output reg         cal_done,
     output reg         err,
-    output wire        ovr
+    output reg         ovr        // |CODE| > 1024: set with each CODE, held until the next
 );
     localparam int RX = 9, RA = 8, RB = 7, RC = 6, PA = 5, PB = 4, SA = 3, SB = 2, CA = 1, CB = 0;
     localparam int CW = HP_BITS - 1;          // full-period counter width
     localparam int TW = HP_BITS + 2;          // signed sums and differences of crossing times
 
-    assign ovr = 1'b0;
-
-    // ---- reset and input synchronisers ----
+    // RESET AND INPUT SYNCHRONISERS
     reg [1:0] rst_sync;
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) rst_sync <= 2'b00;
@@ -55,6 +37,9 @@ module fincat_ctrl #(
         else         en_sync <= {en_sync[0], en};
     wire run = en_sync[1];
 
+    // Time is counted in half periods of CLK (5 ns at 100 MHz): CMP is synchronised on both
+    // edges. The synchronisers' latency is alike in every ramp, so it cancels in t1 - t2 and is
+    // part of T0 in t1 + t2.
     reg [1:0] cmp_p;  // samples at the rising edges
     reg [1:0] cmp_n;  // samples at the falling edges
     always_ff @(posedge clk or negedge rst_ok)
@@ -67,7 +52,7 @@ module fincat_ctrl #(
     // the falling-edge sample is the newer one, so it is the first to read high.
     wire cmp_seen = cmp_n[1];
 
-    // ---- sequencer ----
+    // SEQUENCER STATE
     typedef enum logic [1:0] {S_IDLE, S_SETTLE, S_PRE, S_RAMP} state_t;
     typedef enum logic [1:0] {P_CAL1, P_CAL2, P_CONV} phase_t;
 
@@ -77,7 +62,8 @@ module fincat_ctrl #(
     reg              pair;       // cal 1: first or second A/B pair
     reg [11:0]       timer;      // settle and reset durations
     reg [CW-1:0]     periods;    // full periods since the ramp started
-    reg [HP_BITS-1:0] t_a;       // the A crossing of the current pair, in half periods
+    reg [HP_BITS-1:0] t_a;       // the current pair's A crossing; after cal 2, t0a
+    reg [HP_BITS:0]  ta2;        // tA1 + tA2 = 2 tA
     reg signed [TW-1:0] delta2;  // (tA1 - tB1) + (tA2 - tB2) = 2 delta
     reg [TW-1:0]     t0;         // t0a + t0b
     reg [HP_BITS-1:0] t1, t2;
@@ -128,8 +114,9 @@ module fincat_ctrl #(
     localparam logic [9:0] ALL_RESET = (10'b1 << RX) | (10'b1 << RA) | (10'b1 << RB) |
                                        (10'b1 << RC) | (10'b1 << SA) | (10'b1 << SB);
 
-    // ---- divider: q = round(2048 |num| / den) = floor((4096 |num| + den) / (2 den)),
-    // by restoring division, 13 steps for CODE and then 13 for CODE_RAW ----
+    // DIVIDER OPERANDS
+    // CODE     = round(2048 (t1 - t2 - delta) / (t1 + t2 - T0)), saturated to -2048..2047
+    // CODE_RAW = round(2048 (t1 - t2) / (t1 + t2))
     typedef enum logic [1:0] {D_IDLE, D_LOAD, D_CAL, D_RAW} dstate_t;
     dstate_t         dstate;
     reg              div_start;  // from the sequencer: t1 and t2 of a good conversion are stored
@@ -150,13 +137,39 @@ module fincat_ctrl #(
     wire signed [DW-1:0] num_cal = num_raw + num_raw - s_d2;       // 2 (t1 - t2 - delta)
     wire signed [DW-1:0] den_cal = den_raw + den_raw - s_t0 - s_t0; // 2 (t1 + t2 - T0)
 
+    // PLAUSIBILITY LIMITS
+    // Calibration: |delta| < 2 % and T0 < 40 % of tA, as 50 |delta2| < ta2 and 5 T0 < ta2.
+    // Together they keep tA - t0a above 0.6 tA, which the window relies on. The high bits of
+    // |delta2| and T0 are left out of the products: any of them set exceeds ta2 alone.
+    localparam int LW = HP_BITS + 2;          // the products and ta2
+    localparam int DB = HP_BITS - 4;
+    localparam int T0B = HP_BITS - 1;
+    wire [TW-1:0] delta2_mag = delta2[TW-1] ? -delta2 : delta2;
+    wire [LW-1:0] delta_x50  = LW'({delta2_mag[DB-1:0], 5'b0}) + LW'({delta2_mag[DB-1:0], 4'b0}) +
+                               LW'({delta2_mag[DB-1:0], 1'b0});
+    wire [LW-1:0] t0_x5      = LW'({t0[T0B-1:0], 2'b0}) + LW'(t0[T0B-1:0]);
+    wire          delta_ok   = delta2_mag[TW-1:DB] == '0 && delta_x50 < LW'(ta2);
+    wire          t0_ok      = t0[TW-1:T0B] == '0 && t0_x5 < LW'(ta2);
+    reg           cal_ok;
+
+    // Conversion: 1.75 (tA - t0a) <= t1 + t2 - T0 <= 3.25 (tA - t0a), as -ramp2 <= over <=
+    // 5 ramp2 with ramp2 = 2 (tA - t0a) and over = 8 (t1 + t2 - T0 - ramp2).
+    localparam int WW = DW + 3;
+    wire signed [WW-1:0] ramp2     = $signed({{(WW-HP_BITS-1){1'b0}}, ta2}) -
+                                     $signed({{(WW-HP_BITS-1){1'b0}}, t_a, 1'b0});
+    wire signed [WW-1:0] sum2      = $signed({{(WW-DW){den_cal[DW-1]}}, den_cal});
+    wire signed [WW-1:0] over      = (sum2 - (ramp2 <<< 1)) <<< 2;
+    wire signed [WW-1:0] ramp2_x5  = (ramp2 <<< 2) + ramp2;
+    wire                 window_ok = ~ramp2 < over && over <= ramp2_x5;   // ~r = -r - 1
+    reg                  in_window;  // window_ok of the conversion in the divider
+
     // The code of a magnitude q with its sign, saturated to -2048..2047.
     function automatic [11:0] signed_code(input logic n, input logic b, input logic [12:0] q);
         if (n) return (b || q >= 13'd2048) ? 12'h800 : 12'(-$signed({1'b0, q[11:0]}));
         else   return (b || q >= 13'd2047) ? 12'h7ff : q[11:0];
     endfunction
 
-    // ---- sequencer: phases, ramps and crossings ----
+    // SEQUENCER
     wire    cal1_done = phase == P_CAL1 && path_b && pair;   // the last cal 1 ramp
     wire    cal2_done = phase == P_CAL2 && path_b;
     phase_t next_phase;
@@ -165,20 +178,34 @@ module fincat_ctrl #(
         else if (cal2_done) next_phase = P_CONV;
         else                next_phase = phase;
 
+    // A failed calibration flags ERR and starts again at the reset before cal 1 A.
+    task automatic restart_cal;
+        err <= 1'b1;
+        state <= S_PRE; timer <= '0; phase <= P_CAL1; path_b <= 1'b0; pair <= 1'b0;
+        ta2 <= '0; delta2 <= '0;
+        sw <= pattern(P_CAL1, 1'b0, 1'b1);
+    endtask
+
+    // EN low or RST_N low aborts at once: every node reset, path and calibration switches
+    // open, EN_A low.
     always_ff @(posedge clk or negedge rst_ok) begin
         if (!rst_ok) begin
             state <= S_IDLE; phase <= P_CAL1; path_b <= 1'b0; pair <= 1'b0;
-            timer <= '0; periods <= '0; t_a <= '0; delta2 <= '0; t0 <= '0; t1 <= '0; t2 <= '0;
+            timer <= '0; periods <= '0; t_a <= '0; ta2 <= '0; delta2 <= '0; t0 <= '0;
+            t1 <= '0; t2 <= '0;
             sw <= ALL_RESET; en_a <= 1'b0; cal_done <= 1'b0; err <= 1'b0;
-            div_start <= 1'b0; conv_err <= 1'b0;
-        end else if (!run) begin                // abort, or not enabled
+            div_start <= 1'b0; conv_err <= 1'b0; cal_ok <= 1'b0;
+        end else if (!run) begin
             state <= S_IDLE; sw <= ALL_RESET; en_a <= 1'b0; cal_done <= 1'b0; div_start <= 1'b0;
         end else begin
             div_start <= 1'b0;
+            cal_ok <= delta_ok && t0_ok;
+            // the window decides ERR for a conversion whose ramps were good
+            if (dstate == D_LOAD && cal_done) err <= !in_window;
             case (state)
                 S_IDLE: begin
                     en_a <= 1'b1; sw <= ALL_RESET; timer <= '0; state <= S_SETTLE;
-                    phase <= P_CAL1; path_b <= 1'b0; pair <= 1'b0; delta2 <= '0;
+                    phase <= P_CAL1; path_b <= 1'b0; pair <= 1'b0; ta2 <= '0; delta2 <= '0;
                 end
                 S_SETTLE: begin
                     timer <= timer + 1'b1;
@@ -188,38 +215,56 @@ module fincat_ctrl #(
                 end
                 S_PRE: begin
                     timer <= timer + 1'b1;
+
+                    // calibration limits, one clock into the first reset after cal 2, where
+                    // cal_ok has registered the new counts
+                    if (phase == P_CONV && !cal_done && timer == 12'd1) begin
+                        if (cal_ok) cal_done <= 1'b1;
+                        else        restart_cal();
+                    end
+
                     if (timer == 12'(RESET_CYCLES - 2) && phase != P_CONV) begin
                         sw[SA] <= 1'b0;             // sensors open one clock before the ramp (DR-2)
                         sw[SB] <= 1'b0;
                     end
+
                     if (timer == 12'(RESET_CYCLES - 1)) begin
-                        if (phase == P_CONV && !path_b) conv_err <= cmp_seen;
-                        else if (cmp_seen) conv_err <= 1'b1;
-                        if (cmp_seen) err <= 1'b1;  // CMP already high at the ramp start
-                        sw <= pattern(phase, path_b, 1'b0);
-                        periods <= '0; state <= S_RAMP;
+                        if (cmp_seen && phase != P_CONV) restart_cal();
+                        else begin
+                            if (!path_b) conv_err <= cmp_seen;
+                            else if (cmp_seen) conv_err <= 1'b1;
+                            if (cmp_seen) err <= 1'b1;  // CMP already high at the ramp start
+                            sw <= pattern(phase, path_b, 1'b0);
+                            periods <= '0; state <= S_RAMP;
+                        end
                     end
                 end
                 S_RAMP: begin
                     periods <= periods + 1'b1;
-                    if (cmp_seen || timeout) begin
+                    if (timeout && phase != P_CONV) restart_cal();
+                    else if (cmp_seen || timeout) begin
                         if (timeout) begin err <= 1'b1; conv_err <= 1'b1; end
                         timer <= '0; state <= S_PRE;
                         case (phase)
                             P_CAL1: begin
-                                if (!path_b) t_a <= t_cross;
-                                else delta2 <= delta2 + $signed({2'b00, t_a}) - $signed({2'b00, t_cross});
-                                if (path_b) pair <= !pair;
+                                if (!path_b) begin
+                                    t_a <= t_cross;
+                                    ta2 <= ta2 + (HP_BITS+1)'(t_cross);
+                                end else begin
+                                    delta2 <= delta2 + $signed({2'b00, t_a}) -
+                                              $signed({2'b00, t_cross});
+                                    pair <= !pair;
+                                end
                             end
                             P_CAL2: begin
                                 if (!path_b) t_a <= t_cross;
-                                else begin t0 <= TW'(t_a) + TW'(t_cross); cal_done <= 1'b1; end
+                                else         t0 <= TW'(t_a) + TW'(t_cross);
                             end
                             default: begin
                                 if (!path_b) t1 <= t_cross;
                                 else begin
                                     t2 <= t_cross;
-                                    if (!conv_err && !timeout) begin div_start <= 1'b1; err <= 1'b0; end
+                                    if (!conv_err && !timeout) div_start <= 1'b1;
                                 end
                             end
                         endcase
@@ -233,6 +278,9 @@ module fincat_ctrl #(
         end
     end
 
+    // DIVIDER
+    // q = round(2048 |num| / den) = floor((4096 |num| + den) / (2 den)) by restoring division,
+    // 13 steps for CODE and then 13 for CODE_RAW.
     task automatic div_load(input logic signed [DW-1:0] num, input logic signed [DW-1:0] den);
         logic [DW-1:0] mag;
         mag = num[DW-1] ? -num : num;
@@ -244,18 +292,20 @@ module fincat_ctrl #(
         step <= 4'd12;
     endtask
 
+    wire [12:0] quotient = quo | 13'(rem >= dsr);   // after the last step
+
     always_ff @(posedge clk or negedge rst_ok) begin
         if (!rst_ok) begin
             dstate <= D_IDLE; step <= '0; rem <= '0; dsr <= '0; quo <= '0; neg <= 1'b0; big <= 1'b0;
-            code <= '0; code_raw <= '0; valid <= 1'b0;
+            in_window <= 1'b0; code <= '0; code_raw <= '0; valid <= 1'b0; ovr <= 1'b0;
         end else if (!run) begin
             dstate <= D_IDLE; valid <= 1'b0;
         end else begin
             valid <= 1'b0;
             case (dstate)
-                D_IDLE: if (div_start) dstate <= D_LOAD;
+                D_IDLE: if (div_start) begin dstate <= D_LOAD; in_window <= window_ok; end
                 D_LOAD: begin
-                    if (den_cal <= 0 || den_raw <= 0) dstate <= D_IDLE;  // no code (err is set)
+                    if (!in_window) dstate <= D_IDLE;   // no code: ERR is set
                     else begin div_load(num_cal, den_cal); dstate <= D_CAL; end
                 end
                 default: begin                  // D_CAL, D_RAW: one step a clock
@@ -264,11 +314,12 @@ module fincat_ctrl #(
                     step <= step - 1'b1;
                     if (step == 4'd0) begin
                         if (dstate == D_CAL) begin
-                            code <= signed_code(neg, big, quo | 13'(rem >= dsr));
+                            code <= signed_code(neg, big, quotient);
+                            ovr  <= big || quotient > 13'd1024;
                             div_load(num_raw, den_raw);
                             dstate <= D_RAW;
                         end else begin
-                            code_raw <= signed_code(neg, big, quo | 13'(rem >= dsr));
+                            code_raw <= signed_code(neg, big, quotient);
                             valid <= 1'b1;
                             dstate <= D_IDLE;
                         end

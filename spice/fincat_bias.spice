@@ -1,18 +1,9 @@
-* fincat_bias: NMOS bias splitter of the FINCAT ramp current source.
-* A 1 uA reference current into IREF sets one NMOS gate line (NG) through a diode of
-* five parallel unit devices; sink legs of series/parallel units copy it:
-*   IB_RAMP  40 nA   5 units in series    (1/(5*5) of 1 uA)
-*   IB_CASC  33 nA   6 units in series    (1/(5*6)), the ramp mirror's cascode bias
-*   IB_CMP  250 nA   1 unit || 4 in series (200 nA + 50 nA), the comparator's bias
-* Unit: sg13_lv_nmos w=0.15u l=10u, the lowest W/L of the model range: 200 nA a unit
-* keeps it in strong inversion (gm/I about 7/V at tt), so the IB_RAMP leg, copied 1:1 into
-* the ramp, adds as little current noise as the headroom at IIN allows. Each unit is its
-* own instance, so each draws its own mismatch.
-* EN_A low: the diode is opened (NMOS switch between IREF and NG), NG is pulled to AVSS,
-* every leg is off, and IREF is clamped to AVDD so the bench current returns to AVDD.
-*
-* Ports: AVDD AVSS IREF EN_A IB_RAMP IB_CASC IB_CMP
 .subckt fincat_bias AVDD AVSS IREF EN_A IB_RAMP IB_CASC IB_CMP
+
+* Unit: sg13_lv_nmos 0.15u/10u, the lowest W/L of the model range. At 200 nA a unit it stays in
+* strong inversion (gm/I about 7/V at tt), so the IB_RAMP leg, copied 1:1 into the ramp, adds
+* as little current noise as the headroom at IIN allows. Every unit is its own instance, to
+* draw its own mismatch.
 
 * ---- enable: local inverter for the NG pull-down (minimum devices, no current when static)
 XMEI_N ENB EN_A AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1

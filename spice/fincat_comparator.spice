@@ -1,17 +1,3 @@
-* fincat_comparator: PMOS-input two-stage continuous-time comparator for the ramp crossing.
-* INP = ramp node X (0 V up past VR), INM = VR (0.4 V). OUT high when INP > INM, low when
-* EN_A is low. IBIAS: a PMOS diode takes the 250 nA that the bias block sinks; PMOS unit
-* devices (separate instances, one mismatch draw each) copy it: 8 units to the tail (2 uA,
-* set by the input noise budget), 2 units to the second stage (0.5 uA). AVDD current
-* 0.25 + 2.0 + 0.5 = 2.75 uA with OUT high, 2.25 uA with OUT low (second-stage load in
-* triode); nothing static in the inverters.
-* Speed is set on purpose by the Miller capacitor CM across the second stage: the ramp
-* crossing sees the input noise up to about 1/(2 td), so td at 10 mV/us is held near 0.4 us
-* (under the 0.5 us budget at every corner), which keeps that band near 1.2 MHz.
-*
-* Polarity: INP above INM starves M1, M2 takes the tail, N1 rises, MN5 pulls N2 low, the
-* output inverter drives OUT high.
-
 .subckt fincat_comparator AVDD AVSS INP INM IBIAS EN_A OUT
 
 * ---- enable logic: ENB for the N1 clamp; rail-to-rail input, no static current ----
@@ -65,6 +51,8 @@ XMEN_N N1 ENB AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMN5 N2 N1 AVSS AVSS sg13_lv_nmos w=0.7u l=6u ng=1
 XMP6 N2 PG AVDD AVDD sg13_lv_pmos w=2u l=2u ng=1
 XMP7 N2 PG AVDD AVDD sg13_lv_pmos w=2u l=2u ng=1
+* Speed is set on purpose: the crossing sees the input noise up to about 1/(2 td), so td at
+* 10 mV/us is held near 0.4 us, under the 0.5 us budget at every corner.
 * Miller capacitor, cap_cmim 4u x 4u (about 24 fF, multiplied by the second stage's gain at
 * N1): sets td(10 mV/us) near 0.4 us, i.e. the noise band; td(10) - td(130) stays under
 * 0.3 us. Top plate on the high-impedance N1, bottom plate on the driven N2.

@@ -1,8 +1,3 @@
-* fincat_core: the FINCAT analog core, wiring the four leaf blocks (architecture.md).
-* Ports: supplies, the 1 uA reference input, Vr, the two sensor pads, the ten switch
-* controls (active high), the analog enable and the comparator output.
-* Estimated wire loads stand on the core's nets until the core is drawn; each is a guess of
-* the wire's length at about 0.1 fF/um on Metal2, to AVSS.
 .include fincat_bias.spice
 .include fincat_mirror.spice
 .include fincat_switches.spice
@@ -14,7 +9,8 @@ Xmir  AVDD AVSS ib_ramp ib_casc X EN_A fincat_mirror
 Xsw   AVDD AVSS X PADA PADB RX RA RB RC PA PB SA SB CA CB fincat_switches
 Xcmp  AVDD AVSS X VR ib_cmp EN_A CMP fincat_comparator
 
-* wire loads (estimates)
+* ---- wire loads ----
+* Estimates between the drawn blocks, at about 0.1 fF/um on Metal2 to AVSS
 Cw_x      X      AVSS 15f   $ ramp node: mirror to switch matrix to comparator, about 150 um
 Cw_vr     VR     AVSS 10f   $ Vr from its pin to the comparator, about 100 um
 Cw_pada   PADA   AVSS 1f    $ SA sits at the pad edge (DR-9): about 10 um of pad-side wire

@@ -1,18 +1,8 @@
-* fincat_switches: switch matrix of FINCAT, with the 2 pF calibration capacitor Cc
-*
-*   PADA -SA- NA -PA- X -PB- NB -SB- PADB
-*             NA -CA- NC -CB- NB,  Cc from NC to AVSS
-*   NMOS resets: RX (X), RA (NA), RB (NB), RC (NC) to AVSS
-*
-* Controls are active high, 0/AVDD. PA, PB, SA, SB, CA, CB are CMOS transmission gates:
-* the control drives the NMOS gate, a local inverter from AVDD drives the PMOS gate.
-* Path A and path B are mirror images: every device of path B has the size of its path A
-* twin, so the charge released onto X and the off-leakage are alike on both paths.
-* Sizes follow reset settling (3.8 pF pad side to 10 uV within 1 us at ss, 1.08 V, -20 C),
-* off-leakage at ff, 1.32 V, 85 C, and the capacitance on X and on the pads, not I R:
-* the 40 nA ramp drops microvolts across any of these switches.
-
 .subckt fincat_switches AVDD AVSS X PADA PADB RX RA RB RC PA PB SA SB CA CB
+
+* PADA -SA- NA -PA- X -PB- NB -SB- PADB, NA -CA- NC -CB- NB, Cc from NC to AVSS.
+* Every device of path B has the size of its path A twin, so the charge released onto X and
+* the off-leakage are alike on both paths. The 40 nA ramp drops microvolts across any switch.
 
 * Leakage sets the sizes. In this kit the lv NMOS has a strong reverse short-channel
 * effect: at ff, 1.32 V, 85 C and 0.4 V across, an off device leaks about 0.86 nA per um

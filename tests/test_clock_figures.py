@@ -1,5 +1,3 @@
-"""tools/clock_figures.py on a hand-made log whose figures are worked out by hand."""
-
 from pathlib import Path
 
 import pytest

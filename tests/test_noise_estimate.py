@@ -1,5 +1,3 @@
-"""tools/noise_estimate.py on spectra with known integrals (DR-6)."""
-
 import math
 
 import numpy as np

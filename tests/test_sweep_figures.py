@@ -1,5 +1,3 @@
-"""tools/sweep_figures.py on a hand-made log whose figures are worked out by hand."""
-
 import re
 from pathlib import Path
 

@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the clock deck, from the 'fincat_clock:' lines in its log.
-
-    python3 -m tools.clock_figures RUN_LOG     (from the project's root)
-
-Two controllers run side by side, one on a real clock edge through the kit's buffer (copy an)
-and one on the XSPICE clock of the long decks (copy xs). Each logs the crossings it stores.
-The crossings are paired in order; printed, one 'name = value' a line:
-
-    clock_crossings      crossings stored by each copy (the same phases and paths in both)
-    clock_moves_hp       largest |hp(an) - hp(xs)| over the pairs, in half periods
-    clock_moved          how many pairs differ
-    cosim_rewinds        steps that ngspice took back after the logic had run to their end
-
-A line that can't be read, copies that stored different phases or paths, fewer than two
-crossings, or a time-out is an error: the script exits 1 and prints no figure.
-"""
+"""Figures of the clock deck, from the 'fincat_clock:' lines in its log."""
 
 import re
 import sys

@@ -1,30 +1,5 @@
 #!/usr/bin/env python3
-"""Noise of N per conversion, an estimate from .noise (DR-4, DR-5, DR-6).
-
-    python3 tools/noise_estimate.py RUN_DIR
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
-of a clocked converter is estimated from small-signal spectra of its parts. The noise deck
-(benches/noise.sp) writes into RUN_DIR:
-
-    ramp_noise.txt   the noise current into the ramp node X from the whole core (bias splitter,
-                     mirror, switches, comparator input), X held at 0.2 V: f, A/rtHz
-    cmp_noise.txt    the comparator's input-referred noise at its trip point: f, V/rtHz
-    run.log          the deck's log, with the lines 'noise_i_ramp = A' (the ramp current),
-                     'noise_cp = F' (the ramp node with path A's internal node), 'noise_td = s'
-                     (the comparator's delay at a slope above any conversion's) and
-                     'noise_vr = V'; the last of each counts
-
-Per crossing of a ramp of capacitance C (t = C Vr / I, slope s = I / C):
-    mirror:     sigma_Q^2 = integral from f_lo of S_I(f) t^2 sinc^2(f t) df,  sigma_t = sigma_Q / I
-    comparator: sigma_v^2 = integral from f_lo to 1/(2 td) of S_v(f) df,      sigma_t = sigma_v / s
-with f_lo = 1/(2 (t1 + t2)): slower noise moves t1 and t2 alike and cancels in the ratio.
-For N = (t1 - t2 - delta)/(t1 + t2 - T0):
-    sigma_N^2 = ((1 - N) sigma_t1)^2 / D^2 + ((1 + N) sigma_t2)^2 / D^2,  D = t1 + t2 - T0
-noise_pct_fs is the worst of x = 0 and x = +0.5, over the full scale in N (0.8 for the bench
-sensor). cal_noise_pct_fs is the frozen part (DR-4): delta = mean of two cal 1 pairs through
-Cc + Cp, sigma_delta = sigma_t(Cc + Cp), as an offset at x = 0. Figures in % FS rms.
-"""
+"""Noise of N per conversion, an estimate from .noise (DR-4, DR-5, DR-6)."""
 
 import math
 import os
@@ -111,6 +86,12 @@ def window_power(f, density, t, f_lo):
     return float(part1 + part2)
 
 
+# ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
+# of each crossing (t = C Vr / I, slope s = I / C) is estimated from .noise spectra:
+#   mirror      sigma_Q^2 = integral from f_lo of S_I(f) t^2 sinc^2(f t) df, sigma_t = sigma_Q / I
+#   comparator  sigma_v^2 = integral from f_lo to 1/(2 td) of S_v(f) df,    sigma_t = sigma_v / s
+# with f_lo = 1/(2 (t1 + t2)): slower noise moves t1 and t2 alike and cancels in the ratio.
+# Then sigma_N^2 = ((1 - N) sigma_t1)^2 / D^2 + ((1 + N) sigma_t2)^2 / D^2, D = t1 + t2 - T0.
 def crossing_sigma(ramp, cmp, i_ramp, c, vr, td, f_lo):
     """(sigma_t of the mirror part, sigma_t of the comparator part), seconds, for one ramp."""
     t = c * vr / i_ramp

@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's plots (doc/*.png) from a finished `signoff run signoff/fincat.toml`.
-
-    python3 tools/plot_datasheet.py [RUN_FOLDER]     (default build/signoff/fincat)
-
-doc/transfer.png  calibrated code against x at each corner (the sweep bench), with the ideal
-                   code 2048 N(x) of the bench sensor, and each code's error in LSB
-doc/noise.png     the noise current into the ramp node and the comparator's input-referred
-                   noise at its trip point (the noise bench, tt and slow_hot)
-The PNGs are generated files: rerun this script after a run to renew them.
-"""
+"""Draws the datasheet's plots (doc/*.png) from a finished `signoff run signoff/fincat.toml`."""
 
 import sys
 from pathlib import Path
@@ -20,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from tools import noise_estimate, sweep_figures  # noqa: E402
+from tools import model_figures, noise_estimate, sweep_figures  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 
@@ -53,6 +44,27 @@ def transfer(folder, out):
     fig.savefig(out, dpi=90)
 
 
+def model_inl(folder, out):
+    fig, axis = plt.subplots(figsize=(5.5, 3.2))
+    for corner in CORNERS:
+        log = Path(folder, "spec", "model", corner, "model.log")
+        if not log.exists():
+            raise SystemExit(f"plot_datasheet: {log} is missing; run signoff first")
+        sweep = model_figures.model_conversions(log.read_text(errors="replace"))[1:]
+        xs = np.array([conv["x"] for conv in sweep])
+        fines = np.array([model_figures.fine_code(conv["t1"], conv["t2"], conv["delta2"], conv["t0"])
+                          for conv in sweep])
+        line = fines[0] + (xs - xs[0]) / (xs[-1] - xs[0]) * (fines[-1] - fines[0])
+        axis.plot(xs, 100 * (fines - line) / (fines[-1] - fines[0]), lw=1, label=corner)
+    axis.set_title("INL before rounding, real-number model, 129 points", fontsize=10)
+    axis.set_ylabel("% FS (end-point)")
+    axis.set_xlabel("sensor x")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+
+
 def noise(folder, out):
     fig, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4))
     for corner in ("tt", "slow_hot"):
@@ -78,6 +90,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else "build/signoff/fincat"
     transfer(folder, "doc/transfer.png")
+    model_inl(folder, "doc/inl.png")
     noise(folder, "doc/noise.png")
     return 0
 

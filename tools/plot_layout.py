@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the three core cells side by side into doc/layout.png, from the GDS that make layout writes.
-
-    $PYTHON_EXE tools/plot_layout.py [BUILD_LAYOUT_DIR] [PNG]
-"""
+"""Draws the three core cells side by side into doc/layout.png, from the GDS that make layout writes."""
 
 import os
 import sys

@@ -1,36 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the sweep deck, from the bench logic's 'fincat_bench:' lines in its log.
-
-    python3 tools/sweep_figures.py RUN_LOG [--fclk HZ]
-
-The log holds, in time order: the first enable, the abort, the second enable, each crossing
-that the controller stored ('ramp', in half periods of the clock), and each code given after
-the second enable ('code', with the sensor's x = xq/4). Printed, one 'name = value' a line:
-
-    first_code_us        second enable to the first code
-    conv_us              the second conversion at x = +0.5: the time from the code before it
-                         to its own (a whole conversion period, resets included)
-    fs_codes             code(+0.5) - code(-0.5), the measured full scale
-    offset_cal_pct_fs    |code(0)| over fs_codes, in %
-    offset_uncal_pct_fs  |code_raw(0)| over the raw span, in %
-    inl_pct_fs           largest distance of the codes from the line through the codes at
-                         x = -0.5 and +0.5, over fs_codes, in %
-    code_err_pct_fs      largest |code - 2048 N(x)| over the ideal full scale, in %, with
-                         N = (Ca - Cb)/(Ca + Cb) of the bench sensor, pads counted
-    offset_cal_fine_lsb, offset_cal_fine_pct_fs, offset_uncal_fine_pct_fs
-                         the offsets at x = 0 before rounding, from the stored counts:
-                         2048 (t1 - t2 - delta)/(t1 + t2 - T0) and 2048 (t1 - t2)/(t1 + t2),
-                         as the controller computes them; each must round to its code
-    t0_over_ta_pct       T0 = t0a + t0b (cal 2) over the mean cal 1 A crossing, in %
-    delta_ns             the calibrated path offset, mean(tA - tB) of cal 1
-    t0_ns, ta_ns         T0 and the mean cal 1 A crossing
-    cosim_rewinds        steps that ngspice took back after the logic had run to their end
-                         (d_cosim's 'XSPICE time is behind vtime'); the logic keeps them
-
-Where x = +0.5 appears twice, the second code is the one used (it follows a conversion, as
-every later code does). Any line that starts with 'fincat_bench:' and can't be read, a
-missing event or a missing x is an error: the script exits 1 and prints no figure.
-"""
+"""Figures of the sweep deck, from the bench logic's 'fincat_bench:' lines in its log."""
 
 import argparse
 import os

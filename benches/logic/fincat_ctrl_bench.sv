@@ -1,0 +1,610 @@
+`timescale 1ns / 1ps
+`default_nettype none
+
+module fincat_ctrl_bench;
+    // BENCH SENSOR AND LIMITS
+    localparam real C0         = 2.0e-12;   // Ca, Cb = C0 (1 +- x)
+    localparam real CPAD       = 0.5e-12;   // board pad on each side
+    localparam real PATH_EXTRA = 20.0e-15;  // unequal paths: more Cp on path A
+    localparam real PATH_WRONG = 60.0e-15;  // delta beyond 2 % of tA
+    localparam int  CODE_TOL   = 16;        // |CODE - 2048 N| within 1 % FS
+    localparam int  OVR_CODE   = 1024;      // OVR beyond this |CODE|
+    localparam real T0_LIMIT   = 0.4;       // T0 / tA
+    localparam real WINDOW_LOW = 1.75;      // (t1 + t2 - T0) / (tA - t0a)
+    localparam real WINDOW_HIGH = 3.25;
+    localparam real T0_STEP    = 0.002;     // T0 / tA either side of the limit
+
+    localparam logic [9:0] ALL_RESET = 10'b11_1100_1100;  // RX RA RB RC SA SB
+    localparam int US = 100;                // clock cycles in 1 us
+
+    // DEVICE AND MODEL
+    logic       clk = 1'b0, rst_n = 1'b0, en = 1'b0;
+    real        avdd = 1.2, avss = 0.0, iref = 1.0e-6, vr = 0.4;
+    real        pada, padb;
+    real        x_now;
+    wire        cmp;
+    wire [9:0]  sw;
+    wire        en_a, valid, cal_done, err, ovr;
+    wire [11:0] code, code_raw;
+
+    always #5 clk = ~clk;
+
+    fincat_afe u_afe (
+        .AVDD(avdd), .AVSS(avss), .IREF(iref), .VR(vr), .PADA(pada), .PADB(padb), .SW(sw),
+        .EN_A(en_a), .CMP(cmp)
+    );
+
+    fincat_ctrl u_ctrl (
+        .clk(clk), .rst_n(rst_n), .en(en), .cmp(cmp), .sw(sw), .en_a(en_a), .code(code),
+        .code_raw(code_raw), .valid(valid), .cal_done(cal_done), .err(err), .ovr(ovr)
+    );
+
+    // model values that cases move, as the model starts
+    real cp_a_cal1, cp_a_cal2, cp_a_conv, cp_b_cal2;
+
+    task automatic model_defaults();
+        u_afe.cp_a_cal1 = cp_a_cal1;
+        u_afe.cp_a_cal2 = cp_a_cal2;
+        u_afe.cp_a_conv = cp_a_conv;
+        u_afe.cp_b_cal2 = cp_b_cal2;
+        u_afe.bridged   = 1'b0;
+    endtask
+
+    task automatic path_a_extra(input real extra);
+        u_afe.cp_a_cal1 = cp_a_cal1 + extra;
+        u_afe.cp_a_cal2 = cp_a_cal2 + extra;
+        u_afe.cp_a_conv = cp_a_conv + extra;
+    endtask
+
+    task automatic set_x(input real x);
+        x_now = x;
+        pada  = C0 * (1.0 + x) + CPAD;
+        padb  = C0 * (1.0 - x) + CPAD;
+    endtask
+
+    function automatic real ideal_n(input real x);
+        real ca, cb;
+        ca = C0 * (1.0 + x) + CPAD;
+        cb = C0 * (1.0 - x) + CPAD;
+        return (ca - cb) / (ca + cb);
+    endfunction
+
+    // CHECKS AND CASE LINES
+    int          failures   = 0;   // failed checks, all cases
+    int          case_fails = 0;
+    string       case_name  = "start";
+    string       case_note  = "";
+    string       case_info  = "";
+    string       missed [$];
+    logic [3:0]  monitor_hit = '0;  // each monitor counts once a case
+
+    task automatic check(input logic ok, input string what);
+        if (ok !== 1'b1) begin
+            failures++;
+            case_fails++;
+            if (case_note == "") case_note = what;
+        end
+    endtask
+
+    task automatic begin_case(input string name);
+        case_name  = name;
+        case_fails = 0;
+        case_note  = "";
+        case_info  = "";
+        monitor_hit = '0;
+    endtask
+
+    task automatic end_case();
+        if (case_fails == 0) $display("pass  %-42s %s", case_name, case_info);
+        else begin
+            $display("MISS  %-42s %0d failed, first: %s", case_name, case_fails, case_note);
+            missed.push_back(case_name);
+        end
+    endtask
+
+    // Outputs are read at the falling edge, half a period after the controller's edge.
+    task automatic cycles(input int n);
+        repeat (n) @(negedge clk);
+    endtask
+
+    // round half away from zero, then the 12-bit range
+    function automatic int code_of(input real value);
+        int q;
+        q = value < 0.0 ? -$rtoi(-value + 0.5) : $rtoi(value + 0.5);
+        if (q > 2047) q = 2047;
+        if (q < -2048) q = -2048;
+        return q;
+    endfunction
+
+    function automatic int magnitude(input int value);
+        return value < 0 ? -value : value;
+    endfunction
+
+    // CODE and CODE_RAW against the stored counts, read at VALID.
+    task automatic check_code();
+        int  t1, t2, delta2, t0, want, want_raw;
+        real delta;
+        t1     = u_ctrl.t1;
+        t2     = u_ctrl.t2;
+        delta2 = u_ctrl.delta2;
+        t0     = u_ctrl.t0;
+        delta  = delta2 / 2.0;
+        want     = code_of(2048.0 * (t1 - t2 - delta) / (t1 + t2 - t0));
+        want_raw = code_of(2048.0 * (t1 - t2) / real'(t1 + t2));
+        check($signed(code) == want,
+              $sformatf("code %0d, the counts give %0d", $signed(code), want));
+        check($signed(code_raw) == want_raw,
+              $sformatf("code_raw %0d, the counts give %0d", $signed(code_raw), want_raw));
+        check(ovr == (magnitude(want) > OVR_CODE), $sformatf("ovr %0b with code %0d", ovr, want));
+        check(!err && cal_done, $sformatf("err %0b cal_done %0b at valid", err, cal_done));
+        check(magnitude($signed(code) - code_of(2048.0 * ideal_n(x_now))) <= CODE_TOL,
+              $sformatf("code %0d, 2048 N = %.1f", $signed(code), 2048.0 * ideal_n(x_now)));
+        case_info = $sformatf("code=%0d raw=%0d ovr=%0b t1=%0d t2=%0d delta2=%0d T0=%0d",
+                              $signed(code), $signed(code_raw), ovr, t1, t2, delta2, t0);
+    endtask
+
+    // Waits up to limit cycles for VALID; got tells whether it came.
+    task automatic wait_valid(input int limit, output logic got);
+        got = 1'b0;
+        for (int n = 0; n < limit; n++) begin
+            @(negedge clk);
+            if (valid) begin got = 1'b1; break; end
+        end
+    endtask
+
+    task automatic expect_code(input int limit);
+        logic got;
+        wait_valid(limit, got);
+        check(got, "no valid");
+        if (got) check_code();
+    endtask
+
+    // the controller's sequence, for choosing the moment of a fault
+    function automatic logic at_ramp(input int phase, input logic b, input logic pair);
+        return u_ctrl.state == u_ctrl.S_RAMP && u_ctrl.phase == phase && u_ctrl.path_b == b &&
+               (phase != u_ctrl.P_CAL1 || u_ctrl.pair == pair);
+    endfunction
+
+    function automatic logic at_reset(input int phase, input logic b, input logic pair,
+                                      input int t);
+        return u_ctrl.state == u_ctrl.S_PRE && u_ctrl.phase == phase && u_ctrl.path_b == b &&
+               (phase != u_ctrl.P_CAL1 || u_ctrl.pair == pair) && u_ctrl.timer == t;
+    endfunction
+
+    function automatic logic in_reset(input int t);
+        return u_ctrl.state == u_ctrl.S_PRE && u_ctrl.timer == t;
+    endfunction
+
+    // Waits up to limit cycles for one of the moments above; ok tells whether it came.
+    `define UNTIL(condition, limit, ok) \
+        begin \
+            ok = 1'b0; \
+            for (int n_ = 0; n_ < (limit); n_++) begin \
+                @(negedge clk); \
+                if (condition) begin ok = 1'b1; break; end \
+            end \
+        end
+
+    // MONITORS
+    // ERR falls only while CAL_DONE is high; OVR always belongs to CODE; EN low holds every
+    // node reset; VALID never comes with ERR or without CAL_DONE.
+    task automatic check_monitor(input int index, input logic ok, input string what);
+        if (ok !== 1'b1 && !monitor_hit[index]) begin
+            monitor_hit[index] = 1'b1;
+            check(1'b0, what);
+        end
+    endtask
+
+    logic err_seen = 1'b0;
+    int   cal_starts = 0;    // reset before cal 1 A of the first pair: each calibration attempt
+    int   en_low = 0;        // cycles since EN fell
+    real  window = 0.0;      // (t1 + t2 - T0) / (tA - t0a) of the last conversion divided
+    always @(negedge clk) begin
+        if (u_ctrl.dstate == u_ctrl.D_LOAD)
+            window = (real'(u_ctrl.t1) + u_ctrl.t2 - u_ctrl.t0) / (u_ctrl.ta2 / 2.0 - u_ctrl.t_a);
+        if (rst_n) begin
+            if (err_seen && !err) check_monitor(0, cal_done, "err fell with cal_done low");
+            check_monitor(1, ovr == (magnitude($signed(code)) > OVR_CODE),
+                          "ovr does not match code");
+            if (valid) check_monitor(2, !err && cal_done, "valid with err or without cal_done");
+            en_low = en ? 0 : en_low + 1;
+            if (en_low > 3)
+                check_monitor(3, sw == ALL_RESET && !en_a && !cal_done && !valid,
+                              "not held reset while EN is low");
+            if (at_reset(u_ctrl.P_CAL1, 1'b0, 1'b0, 0)) cal_starts++;
+        end
+        err_seen = err;
+    end
+
+    // BENCH STEPS
+    // EN low for 5 us with the model's defaults back and the comparator free.
+    task automatic disable_all();
+        en = 1'b0;
+        release cmp;
+        model_defaults();
+        cycles(5 * US);
+    endtask
+
+    localparam int FIRST_CODE = 300 * US;   // enable to the first code, with margin
+    localparam int NEXT_CODE  = 80 * US;
+    localparam int TIMEOUT    = 165 * US;   // a ramp's time-out
+
+    task automatic enable_and_convert(input real x);
+        set_x(x);
+        en = 1'b1;
+        expect_code(FIRST_CODE);
+    endtask
+
+    // CMP held at a value from a reset onwards
+    task automatic stuck(input logic value);
+        if (value) force cmp = 1'b1;
+        else       force cmp = 1'b0;
+    endtask
+
+    // Frees CMP in a reset, where the model's comparator is low.
+    task automatic free_cmp();
+        logic ok;
+        `UNTIL(in_reset(20), 2 * TIMEOUT, ok)
+        release cmp;
+    endtask
+
+    // A failed calibration: ERR high, CAL_DONE low, no code, at least two attempts.
+    task automatic expect_restarts(input int limit);
+        int   first;
+        logic got;
+        first = cal_starts;
+        wait_valid(limit, got);
+        check(!got, "a code from a failed calibration");
+        check(err, "err low after a failed calibration");
+        check(!cal_done, "cal_done high after a failed calibration");
+        check(cal_starts - first >= 2, $sformatf("%0d calibration attempts", cal_starts - first));
+    endtask
+
+    // After the fault is gone: CAL_DONE rises while ERR is still high, and the first good
+    // code clears ERR (the monitor sees to the order).
+    task automatic expect_recovery();
+        logic ok;
+        `UNTIL(cal_done, 2 * FIRST_CODE, ok)
+        check(ok, "no calibration after the fault");
+        check(err, "err cleared before a good conversion");
+        expect_code(NEXT_CODE);
+    endtask
+
+    // A conversion fault: ERR, no code, calibration kept.
+    task automatic expect_no_code(input int limit);
+        logic got;
+        wait_valid(limit, got);
+        check(!got, "a code from a bad conversion");
+        check(err, "err low after a bad conversion");
+        check(cal_done, "calibration lost by a bad conversion");
+    endtask
+
+    // CASES
+    // Each abort: the sequence stopped at a moment, EN low, then a good calibration and code.
+    task automatic abort_case(input string name, input int phase, input logic b, input logic pair);
+        logic ok;
+        begin_case({"abort in ", name});
+        disable_all();
+        set_x(0.25);
+        en = 1'b1;
+        `UNTIL(at_ramp(phase, b, pair), FIRST_CODE, ok)
+        check(ok, "phase not reached");
+        cycles(phase == u_ctrl.P_CAL2 ? 20 : 2 * US);
+        disable_all();
+        enable_and_convert(0.25);
+        end_case();
+    endtask
+
+    task automatic cal_start_case(input string name, input int phase, input logic b,
+                                  input logic pair);
+        logic ok;
+        begin_case({"cmp high at start of ", name});
+        disable_all();
+        set_x(-0.25);
+        en = 1'b1;
+        `UNTIL(at_reset(phase, b, pair, 50), FIRST_CODE, ok)
+        check(ok && !err, "phase not reached, or err already high");
+        stuck(1'b1);
+        cycles(60);
+        check(err, "err low");
+        check(!cal_done, "cal_done high");
+        check(u_ctrl.state == u_ctrl.S_PRE && u_ctrl.phase == u_ctrl.P_CAL1 && !u_ctrl.path_b &&
+              !u_ctrl.pair, "calibration not restarted");
+        release cmp;
+        expect_recovery();
+        end_case();
+    endtask
+
+    task automatic sensor_case(input string name, input real a, input real b, input logic bridge);
+        logic ok;
+        real  ratio;
+        begin_case(name);
+        disable_all();
+        enable_and_convert(0.0);
+        pada = a;
+        padb = b;
+        u_afe.bridged = bridge;
+        window = 0.0;
+        expect_no_code(2 * TIMEOUT + 2 * NEXT_CODE);
+        ratio = window;
+        check(bridge || ratio < WINDOW_LOW || ratio > WINDOW_HIGH, "window ratio inside");
+        `UNTIL(in_reset(20), 2 * TIMEOUT, ok)
+        set_x(0.0);
+        u_afe.bridged = 1'b0;
+        expect_code(2 * NEXT_CODE);
+        if (bridge) case_info = {"no code (time-outs), then ", case_info};
+        else        case_info = $sformatf("no code (window ratio %.2f), then %s", ratio, case_info);
+        end_case();
+    endtask
+
+    // One calibration with cal 2's Cp at cp; ratio = T0 / tA from the stored counts.
+    task automatic calibrate_with(input real cp, output real ratio, output logic passed);
+        logic ok;
+        disable_all();
+        u_afe.cp_a_cal2 = cp;
+        u_afe.cp_b_cal2 = cp;
+        set_x(0.0);
+        en = 1'b1;
+        `UNTIL(at_reset(u_ctrl.P_CONV, 1'b0, 1'b0, 0) && !cal_done, FIRST_CODE, ok)
+        ratio = ok ? real'(u_ctrl.t0) / (u_ctrl.ta2 / 2.0) : 0.0;
+        `UNTIL(cal_done || u_ctrl.phase == u_ctrl.P_CAL1, 10, passed)
+        passed = passed && cal_done;
+    endtask
+
+    // cal 2's Cp that puts T0 / tA at target, by the secant method on whole calibrations
+    task automatic search_cp(input real target, output real cp);
+        real  cp_low, cp_high, r_low, r_high, r;
+        logic passed;
+        cp_low  = 0.3e-12;
+        cp_high = 0.5e-12;
+        calibrate_with(cp_low, r_low, passed);
+        calibrate_with(cp_high, r_high, passed);
+        cp = cp_high;
+        for (int i = 0; i < 6 && r_high != r_low; i++) begin
+            cp = cp_high + (target - r_high) * (cp_high - cp_low) / (r_high - r_low);
+            calibrate_with(cp, r, passed);
+            if (r - target < T0_STEP / 4.0 && target - r < T0_STEP / 4.0) break;
+            cp_low  = cp_high;
+            r_low   = r_high;
+            cp_high = cp;
+            r_high  = r;
+        end
+    endtask
+
+    initial begin
+        real  cp_under, cp_over, ratio, xs [$];
+        logic ok, passed;
+        int   first, delta2;
+        logic [11:0] held_code;
+
+        cp_a_cal1 = u_afe.cp_a_cal1;
+        cp_a_cal2 = u_afe.cp_a_cal2;
+        cp_a_conv = u_afe.cp_a_conv;
+        cp_b_cal2 = u_afe.cp_b_cal2;
+        set_x(0.0);
+        cycles(10);
+        rst_n = 1'b1;
+        cycles(10);
+
+        // calibration and conversions, the sensor stepped at each VALID while both paths
+        // are held reset
+        begin_case("calibrate");
+        set_x(-0.7);
+        en = 1'b1;
+        `UNTIL(cal_done, FIRST_CODE, ok)
+        check(ok && !err, "no calibration");
+        check(u_ctrl.delta2 >= -2 && u_ctrl.delta2 <= 2, "delta with equal paths");
+        case_info = $sformatf("tA=%0.1f delta2=%0d T0=%0d T0/tA=%.3f", u_ctrl.ta2 / 2.0,
+                              u_ctrl.delta2, u_ctrl.t0, u_ctrl.t0 / (u_ctrl.ta2 / 2.0));
+        end_case();
+
+        xs = '{-0.7, -0.5, -0.375, -0.25, -0.125, 0.0, 0.125, 0.25, 0.375, 0.5, 0.6, 0.65, 0.7,
+               0.25};
+        foreach (xs[i]) begin
+            begin_case($sformatf("convert x=%+.3f", xs[i]));
+            expect_code(i == 0 ? FIRST_CODE : NEXT_CODE);
+            if (i + 1 < xs.size()) set_x(xs[i + 1]);
+            if (xs[i] == 0.7) begin
+                end_case();
+                begin_case("ovr held to the next code");
+                cycles(30 * US);
+                check(ovr, "ovr fell before the next code");
+                case_info = $sformatf("code=%0d ovr=%0b", $signed(code), ovr);
+            end
+            end_case();
+        end
+
+        // 20 fF more on path A: delta about 200 ns, and only the calibrated code holds
+        begin_case("unequal paths calibrate");
+        disable_all();
+        path_a_extra(PATH_EXTRA);
+        set_x(-0.5);
+        en = 1'b1;
+        `UNTIL(cal_done, FIRST_CODE, ok)
+        delta2 = u_ctrl.delta2;
+        check(ok && !err, "no calibration");
+        check(delta2 >= 60 && delta2 <= 100, $sformatf("delta2 %0d half periods", delta2));
+        case_info = $sformatf("delta=%0.1f ns", delta2 * 2.5);
+        end_case();
+        xs = '{-0.5, 0.0, 0.5};
+        foreach (xs[i]) begin
+            begin_case($sformatf("unequal paths x=%+.3f", xs[i]));
+            expect_code(NEXT_CODE);
+            if (i + 1 < xs.size()) set_x(xs[i + 1]);
+            end_case();
+        end
+
+        // aborts
+        begin
+            begin_case("abort in settle");
+            disable_all();
+            en = 1'b1;
+            `UNTIL(u_ctrl.state == u_ctrl.S_SETTLE, 10, ok)
+            check(ok, "no settle");
+            cycles(10 * US);
+            disable_all();
+            enable_and_convert(0.25);
+            end_case();
+        end
+        abort_case("cal 1 A, first pair", u_ctrl.P_CAL1, 1'b0, 1'b0);
+        abort_case("cal 1 B, first pair", u_ctrl.P_CAL1, 1'b1, 1'b0);
+        abort_case("cal 1 A, second pair", u_ctrl.P_CAL1, 1'b0, 1'b1);
+        abort_case("cal 1 B, second pair", u_ctrl.P_CAL1, 1'b1, 1'b1);
+        abort_case("cal 2 A", u_ctrl.P_CAL2, 1'b0, 1'b0);
+        abort_case("cal 2 B", u_ctrl.P_CAL2, 1'b1, 1'b0);
+        abort_case("conversion A", u_ctrl.P_CONV, 1'b0, 1'b0);
+        abort_case("conversion B", u_ctrl.P_CONV, 1'b1, 1'b0);
+        begin
+            begin_case("abort in divide");
+            disable_all();
+            set_x(0.5);
+            en = 1'b1;
+            `UNTIL(u_ctrl.dstate == u_ctrl.D_CAL, FIRST_CODE, ok)
+            check(ok, "no division");
+            held_code = code;
+            cycles(5);
+            en = 1'b0;
+            cycles(40);
+            check(code == held_code && !valid, "code given after the abort");
+            disable_all();
+            enable_and_convert(0.5);
+            end_case();
+        end
+        begin
+            begin_case("reset in conversion A");
+            disable_all();
+            set_x(-0.5);
+            en = 1'b1;
+            `UNTIL(at_ramp(u_ctrl.P_CONV, 1'b0, 1'b0), FIRST_CODE, ok)
+            check(ok, "phase not reached");
+            cycles(2 * US);
+            rst_n = 1'b0;
+            cycles(2);
+            check(sw == ALL_RESET && !en_a && !cal_done && !valid && !err && code == 0 && !ovr,
+                  "outputs not reset");
+            rst_n = 1'b1;
+            expect_code(FIRST_CODE);
+            end_case();
+        end
+
+        // comparator stuck
+        begin_case("cmp stuck high from enable");
+        disable_all();
+        set_x(0.125);
+        check(!err, "err high before the fault");
+        stuck(1'b1);
+        en = 1'b1;
+        expect_restarts(FIRST_CODE);
+        free_cmp();
+        expect_recovery();
+        end_case();
+
+        begin_case("cmp stuck low from enable");
+        disable_all();
+        set_x(0.125);
+        check(!err, "err high before the fault");
+        stuck(1'b0);
+        en = 1'b1;
+        expect_restarts(30 * US + 3 * TIMEOUT);
+        free_cmp();
+        expect_recovery();
+        end_case();
+
+        cal_start_case("cal 1 A, first pair", u_ctrl.P_CAL1, 1'b0, 1'b0);
+        cal_start_case("cal 1 B, first pair", u_ctrl.P_CAL1, 1'b1, 1'b0);
+        cal_start_case("cal 1 A, second pair", u_ctrl.P_CAL1, 1'b0, 1'b1);
+        cal_start_case("cal 1 B, second pair", u_ctrl.P_CAL1, 1'b1, 1'b1);
+        cal_start_case("cal 2 A", u_ctrl.P_CAL2, 1'b0, 1'b0);
+        cal_start_case("cal 2 B", u_ctrl.P_CAL2, 1'b1, 1'b0);
+
+        begin_case("time-out in cal 2 A");
+        disable_all();
+        set_x(0.375);
+        en = 1'b1;
+        `UNTIL(at_reset(u_ctrl.P_CAL2, 1'b0, 1'b0, 50), FIRST_CODE, ok)
+        check(ok && !err, "phase not reached, or err already high");
+        stuck(1'b0);
+        first = cal_starts;
+        `UNTIL(cal_starts != first, TIMEOUT + 2 * US, ok)
+        check(ok, "calibration not restarted");
+        check(err && !cal_done, "no error flagged");
+        free_cmp();
+        expect_recovery();
+        end_case();
+
+        begin_case("cmp stuck high in conversions");
+        disable_all();
+        enable_and_convert(-0.125);
+        stuck(1'b1);
+        expect_no_code(2 * NEXT_CODE);
+        free_cmp();
+        expect_code(2 * NEXT_CODE);
+        end_case();
+
+        begin_case("cmp stuck low in conversions");
+        disable_all();
+        enable_and_convert(-0.125);
+        stuck(1'b0);
+        expect_no_code(2 * TIMEOUT + 10 * US);
+        free_cmp();
+        expect_code(2 * NEXT_CODE);
+        end_case();
+
+        // sensor faults
+        sensor_case("sensor A open (pad left)", CPAD, C0 + CPAD, 1'b0);
+        sensor_case("side B open", C0 + CPAD, 0.0, 1'b0);
+        sensor_case("both sides open", 0.0, 0.0, 1'b0);
+        sensor_case("pads bridged", C0 + CPAD, C0 + CPAD, 1'b1);
+        sensor_case("sensor 7 pF in all", 2.0 * C0 + CPAD, C0 + CPAD, 1'b0);
+
+        // delta beyond its limit
+        begin_case("delta beyond 2 % of tA");
+        disable_all();
+        path_a_extra(PATH_WRONG);
+        set_x(0.0);
+        check(!err, "err high before the fault");
+        en = 1'b1;
+        expect_restarts(FIRST_CODE + 2 * 120 * US);
+        `UNTIL(in_reset(20), FIRST_CODE, ok)
+        model_defaults();
+        expect_recovery();
+        end_case();
+
+        // T0 either side of its limit
+        begin_case("T0 search");
+        search_cp(T0_LIMIT - T0_STEP, cp_under);
+        search_cp(T0_LIMIT + T0_STEP, cp_over);
+        case_info = $sformatf("cal 2 Cp %.1f fF and %.1f fF", cp_under * 1e15, cp_over * 1e15);
+        end_case();
+
+        begin_case("T0 just under 40 % of tA");
+        calibrate_with(cp_under, ratio, passed);
+        check(ratio < T0_LIMIT && ratio > T0_LIMIT - 2 * T0_STEP,
+              $sformatf("T0/tA %.4f not just under", ratio));
+        check(passed, "calibration refused");
+        expect_code(NEXT_CODE);
+        case_info = $sformatf("T0/tA=%.4f %s", ratio, case_info);
+        end_case();
+
+        begin_case("T0 just over 40 % of tA");
+        check(!err, "err high before the fault");
+        calibrate_with(cp_over, ratio, passed);
+        check(ratio >= T0_LIMIT && ratio < T0_LIMIT + 2 * T0_STEP,
+              $sformatf("T0/tA %.4f not just over", ratio));
+        check(!passed && err, "calibration taken");
+        expect_restarts(FIRST_CODE);
+        `UNTIL(in_reset(20), FIRST_CODE, ok)
+        model_defaults();
+        expect_recovery();
+        case_info = $sformatf("T0/tA=%.4f, restarted, then %s", ratio, case_info);
+        end_case();
+
+        // SUMMARY
+        foreach (missed[i]) $display("missed: %s", missed[i]);
+        $display("failures = %0d", failures);
+        $finish(0);
+    end
+endmodule
+
+`undef UNTIL
+`default_nettype wire

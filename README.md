@@ -87,8 +87,9 @@ crossings are in doc/crossings.md, the datasheet in doc/datasheet.md.
 
 ## Use
 
-Two commands on a fresh machine of this kind (Debian with ngspice 45, Verilator, Magic,
-Netgen, KLayout, the IHP kit under $PDK_ROOT and `signoff`):
+Two commands on a fresh machine of this kind (Debian with ngspice 45, Verilator, Icarus
+Verilog, Magic, Netgen, KLayout, yosys and OpenROAD with the stock flow under $FLOW_HOME, the
+IHP kit under $PDK_ROOT and `signoff`):
 
     make sweep        # the main job: the whole circuit at tt, printing each code
     bash .ci/run      # installs the Python packages the tests use, then runs `make test`

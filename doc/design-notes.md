@@ -100,6 +100,25 @@ half-period bit is set where the older rising-edge sample still reads low. An Ic
 the controller alone, with CMP rising at eight offsets 1.1 ns apart, now gives counts 105 and
 106 where it gave 104 and 106.
 
+**The window check did not meet 100 MHz before it was registered.** A first cut compared
+t1 + t2 - T0 with 1.75 and 3.25 times tA - t0a in the cycle that loads the divider. A yosys
+and OpenSTA estimate without placement (slow Liberty, 5 % derate) gave -0.36 ns. Fix: the
+comparison is registered in the divider's idle state and used one clock later; the same
+estimate gives +0.43 ns, and the routed controller +1.14 ns (flow bench).
+
+**|delta2| wrapped at its most negative value.** The first magnitude of delta2 for the 2 %
+limit overflowed at exactly -65536. Real counts can't reach it, but a random test of the limit
+logic against real-number formulas (300,000 random cases and 100,000 at the limits) found it.
+Fix: the magnitude is taken one bit wider.
+
+**The controller is far over its cell budget.** The plan assumed about 400 cells. The routed
+controller has 3,574 (flow bench, area mapping), of which 264 are flip-flops: the 15-bit
+period counter, four stored counts, delta2 and T0, ta2, the 31-bit remainder and divisor of
+the divider and the synchronisers. The flow's power figure, 2.26 mW at OpenSTA's default
+activity, is mostly the clock tree and the flops' clock pins. No row holds either figure; a
+smaller controller would share one register set between the divider and the stored counts,
+and gate the clock of the counts that wait.
+
 ## Clock deck and co-simulation
 
 **The clock deck took 50 s of CPU a simulated microsecond.** The first clock deck held two
@@ -179,3 +198,15 @@ and hardly decayed, so the sampled current never stayed within 4 pA and `cross=L
 nothing. Fix: settling is judged on the charge over 0.5 us windows of a linearised grid, in
 which the ringing integrates to zero. The figure agrees within 0.05 us under the default
 options, reltol=1e-4, and gear (9.21 to 9.23 us, schematic, tt).
+
+**Verilator parameters given through vlnggen were lost.** The model bench's transistor run
+needs the sweep's bench logic without its abort. `ngspice vlnggen -GABORT=0 ...` built a
+library that still aborted. Fix: a two-line wrapper module, benches/fincat_point.sv, sets the
+parameters and is the library's top.
+
+**The model's effective Cp is negative at slow_cold.** At 1.08 V and -20 C the sensor switch
+SA is about 120 kOhm near 0.4 V, so X runs 4.7 mV ahead of the pad at the crossing, and cal 1
+shows the same through CA. The crossing times still fit within a few ns, but the extraction
+returns Cp of -31 fF and Q of 34 fC for the conversion ramps at slow_cold. These are
+effective values of the equation t = ((C + Cp) Vr + Q)/I + td, not capacitances; the model's
+N still agrees with the transistors' within 0.01 codes there (model bench).
