@@ -1,17 +1,24 @@
+import atexit
+import shutil
+import tempfile
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from tests.cases import model_cases
 from tools import model_params as mp
 
-CASES = Path(__file__).parent / "cases"
+# the synthetic waveforms are drawn afresh for each session
+CASES = Path(tempfile.mkdtemp(prefix="fincat_model_cases_"))
+atexit.register(shutil.rmtree, CASES, True)
+model_cases.write_all(CASES)
 CORE_VECTORS = ["v(c_rel)", "v(xcore.x)", "v(cmpb)"]
 COMPARATOR_VECTORS = [f"v({kind}{k})" for k in range(1, 9) for kind in ("inp", "cmpb")]
 VDD, VR, T0 = 1.2, 0.4, 1e-6
 BENCH = {"cpin": 0.5e-12, "csen_lo": 1e-12, "csen_hi": 3e-12, "cx_add": 0.5e-12}
 
-# The values from which the case files were drawn: straight ramps from -q/C at each release,
+# The values from which tests/cases/model_cases.py draws the waveforms: straight ramps from -q/C at each release,
 # CMP td(s) after the crossing of 0.4 V and a given fall after each reset.
 KNOWN = {
     "i_a_cal1": 40.0e-9, "i_a_cal2": 40.2e-9, "i_a_conv": 40.4e-9,
