@@ -1,96 +1,187 @@
-# FINCAT datasheet (preliminary: extracted core, no model yet)
+# FINCAT datasheet
 
-Self-calibrating differential-capacitance-to-digital front end, IHP SG13G2, sg13_lv devices,
-1.08 to 1.32 V, -20 to 85 C. Every figure here is from `signoff run signoff/fincat.toml`
-unless another run is named, with the mirror, the switch matrix and the comparator
-extracted from their layout (capacitance only) and the bias splitter as a schematic.
+FINCAT converts a differential sensor capacitance into a 12-bit two's-complement code,
+CODE = 2048 N with N = (Ca - Cb)/(Ca + Cb), on IHP SG13G2 with sg13_lv devices, 1.08 to
+1.32 V and -20 to 85 C. A 40 nA ramp charges each side of the sensor from 0 V to VR = 0.4 V,
+one comparator marks both crossings, and the controller counts them in 5 ns steps and
+divides. Ramp current, threshold and comparator offset are common to both ramps and cancel.
+Two calibrations at enable take out what does not cancel: the offset between the two switch
+paths (cal 1, through an on-chip 2 pF capacitor) and the charge of the internal nodes with
+the comparator's delay (cal 2).
+
+The analog core (fincat_core) holds the bias splitter, the ramp mirror, the switch matrix
+with its calibration capacitor and the comparator. The controller (fincat_ctrl) is
+synthesised from rtl/fincat_ctrl.sv onto sg13g2_stdcell.
 
 ## Pins
 
-| pin | dir | what |
+| pin | direction | function |
 |---|---|---|
 | AVDD, AVSS | supply | analog supply, 1.08 to 1.32 V |
-| IREF | in | 1 uA reference current from AVDD (returned to AVDD while disabled) |
-| VR | in | comparator threshold, 0.4 V |
-| PADA, PADB | analog | sensor sides A and B (common electrode at AVSS) |
-| CLK | in | 100 MHz; both edges are used (5 ns steps) |
-| RST_N | in | asynchronous reset, synchronous release |
-| EN | in | conversions run while high; low aborts at once (every node reset, EN_A low) |
-| CODE[11:0] | out | round(2048 (t1 - t2 - delta)/(t1 + t2 - T0)), two's complement, saturated |
-| CODE_RAW[11:0] | out | round(2048 (t1 - t2)/(t1 + t2)), the uncalibrated code |
-| VALID | out | one clock high with each new CODE |
-| CAL_DONE | out | high once both calibrations are stored |
-| ERR | out | CMP high at a ramp start, or no crossing within 2^15 half periods (no code given) |
-| OVR | out | held low: not built yet (signoff/pending) |
+| IREF | in | 1 uA reference current from AVDD; returned to AVDD while EN_A is low |
+| VR | in | comparator threshold, 0.4 V (the bench drives it through 10 kOhm with 10 pF) |
+| PADA, PADB | analog | sensor sides A and B; the common electrode is at AVSS |
+| CLK | in | 100 MHz; both edges are used |
+| RST_N | in | asynchronous reset, released synchronously |
+| EN | in | conversions run while EN is high; EN low aborts at once |
+| CODE[11:0] | out | calibrated code, two's complement, saturated to -2048..2047 |
+| CODE_RAW[11:0] | out | uncalibrated code |
+| VALID | out | high for one clock with each new CODE |
+| CAL_DONE | out | high once both calibrations are stored and within their limits |
+| ERR | out | error flag, see below |
+| OVR | out | \|CODE\| > 1024, set and held with each CODE |
 
-## Sequence (controller rtl/fincat_ctrl.sv)
+SW[9:0] and EN_A run between the controller and the core and are not pins of the IP.
 
-EN rises: 32 us with every node reset and both pads held at 0 V through SA, SB (the ramp
-current settles to 0.01 % in 8.7 to 14.6 us, extracted mirror bench); cal 1: Cc through path A,
-then path B, twice, delta = mean(tA - tB); cal 2: both sensor switches open, T0 = t0a + t0b;
-then conversions A, B, each ramp after 1 us of reset, the unselected path held in reset with
-its sensor switch closed. A sequential restoring divider gives CODE and then CODE_RAW 29 clocks
-after the B crossing (290 ns in the sweep's log), during the next conversion's first reset.
+## Sequence and timing
 
-## Characteristics (extracted core, bench sensor 2 pF (1 +- x) with 0.5 pF pads and 1 kOhm)
+After EN rises, the controller holds every node of the core in reset for 32 us while the
+bias and the ramp current settle, with both pads held at 0 V. It then calibrates and converts
+until EN falls. Each ramp follows 1 us of reset of its path, and the other path is held in
+reset with its sensor switch closed.
 
-| | tt | slow_cold | slow_hot | fast_hot | limit |
-|---|---|---|---|---|---|
-| enable to first code (us) | 175.9 | 186.4 | 206.8 | 172.1 | 300 |
-| conversion at x = +0.5 (us) | 53.1 | 54.1 | 61.3 | 54.6 | 75 |
-| offset after calibration (% FS) | 0 | 0 | 0 | 0 | 0.1 |
-| offset before rounding (% FS) | 0.0063 | 0 | 0 | 0 | |
-| INL, end-point, 5 points (% FS) | 0 | 0 | 0 | 0 | 0.15 |
-| largest code error (% FS) | 0.317 | 0.317 | 0.317 | 0.317 | 1 |
-| full scale (codes) | 1628 | 1628 | 1628 | 1628 | 1638.4 ideal |
-| analog supply current (uA) | 3.50 | | | | 8 (tt) |
-| noise of N (% FS rms, estimate) | 0.0312 | - | 0.0286 | - | 0.05 |
-| frozen calibration noise (% FS rms, estimate) | 0.0190 | - | 0.0172 | - | printed |
-| ramp current (nA, noise bench) | 40.4 | - | 34.8 | - | |
-| T0/tA (%) | 6.0 | 5.1 | 5.6 | 7.1 | |
+| step | what is measured | duration at tt, resets included |
+|---|---|---|
+| settle | nothing, every node reset | 32 us |
+| cal 1, twice | Cc through path A, then path B: delta = mean(tA - tB) | 4 x 21.8 us |
+| cal 2 | both sensor switches open: T0 = t0a + t0b | 2 x 1.6 us |
+| conversion | sensor A, then sensor B: t1, t2, then the divide (29 clocks) | 53.1 us at x = +0.5 |
 
-Mismatch, 10 fixed seeds at tt: offset 0 in every sample, 0.024 % FS at most before rounding
-(calibrated path offset delta -5 to +7.5 ns), 0.025 % FS at most uncalibrated; INL up to
-0.046 % FS; first code 173.8 to 183.3 us.
+The first code comes 172 to 207 us after EN rises, and a conversion at x = +0.5 repeats every
+53 to 61 us (corners below). The conversion period grows with the sensor's total capacitance CA + CB, pads included:
+about 2 us + (CA + CB + 2 Cp) VR / I + 2 td + 0.3 us, with Cp about 50 fF and I about 40 nA. CODE, CODE_RAW and OVR change with
+the rising clock edge at which VALID rises, about 290 ns after the B crossing, during the next
+conversion's first reset. EN low or RST_N low resets every node, opens the path and
+calibration switches and turns the bias off (EN_A low) within three clocks.
 
-The time steps are 5 ns: the controller samples CMP on both clock edges.
+## Output codes and flags
+
+    CODE     = round(2048 (t1 - t2 - delta) / (t1 + t2 - T0)), saturated to -2048..2047
+    CODE_RAW = round(2048 (t1 - t2) / (t1 + t2))
+
+Times are stored in half periods of CLK. CODE_RAW is the code without calibration and is
+given beside CODE for diagnosis.
+
+| flag | set when | cleared |
+|---|---|---|
+| ERR | CMP is high at the start of a ramp; no crossing within 2^15 half periods (164 us); t1 + t2 - T0 outside 1.75 to 3.25 times tA - t0a (an open, shorted or bridged sensor); a failed calibration | at reset, or by the next good code while CAL_DONE is high |
+| CAL_DONE | both calibrations are stored, with \|delta\| < 2 % of tA and T0 < 40 % of tA | at EN low, reset, or a calibration restart |
+| OVR | \|CODE\| > 1024 (\|N\| > 0.5) | with the next code |
+
+No VALID and no new CODE are given with an error. An error in a calibration phase, or a
+delta or T0 beyond its limit, restarts the calibration from cal 1 with CAL_DONE low, without
+a new settle. The T0 limit of 40 % of tA stands far above the 5.1 to 7.1 % that the core gives
+at its corners, and far below what a comparator or node fault gives.
+
+## Characteristics
+
+Bench sensor: Ca, Cb = 2 pF (1 +- x), each behind 1 kOhm with 0.5 pF of pad to AVSS
+(N = 0.8 x, full scale 1638 codes for x = -0.5 to +0.5, 0.1 % FS = 1.64 LSB). The sources are:
+
+- extracted: the whole circuit on transistors, the mirror, the switch matrix and the
+  comparator extracted from their layout (capacitance only), the bias splitter and the core's
+  wiring as schematic, the controller's RTL in the run (sweep, noise and model benches of
+  `signoff run signoff/fincat.toml`)
+- model: the real-number model with the controller in Icarus, its parameters extracted at the
+  same corner (model bench)
+- routed: the controller after the stock OpenROAD flow (flow bench)
+
+| figure | tt | slow_cold | slow_hot | fast_hot | limit | source |
+|---|---|---|---|---|---|---|
+| enable to first code (us) | 175.9 | 186.4 | 206.8 | 172.1 | 300 | extracted |
+| conversion period at x = +0.5 (us) | 53.1 | 54.1 | 61.3 | 54.6 | 75 | extracted |
+| offset after calibration (% FS) | 0 | 0 | 0 | 0 | 0.1 | extracted |
+| offset before rounding (% FS) | 0.0063 | 0 | 0 | 0 | | extracted |
+| INL, end-point, 5 points (% FS) | 0 | 0 | 0 | 0 | 0.15 | extracted |
+| largest code error (% FS) | 0.317 | 0.317 | 0.317 | 0.317 | 1 | extracted |
+| full scale (codes) | 1628 | 1628 | 1628 | 1628 | 1638.4 ideal | extracted |
+| INL before rounding, 129 points (% FS) | 0.021 | 0.017 | 0.018 | 0.017 | 0.05 (stretch) | model |
+| model against transistors at x = +0.25 (% FS) | 0.001 | 0.015 | 0.013 | 0.005 | 0.1 | model, extracted |
+| ramp current (nA) | 40.6 | 39.8 | 35.1 | 39.6 | 28.5 min | extracted |
+| comparator delay at 10 mV/us (ns) | 415 | 400 | 461 | 424 | 500 | extracted |
+| T0/tA (%) | 6.0 | 5.1 | 5.6 | 7.1 | 40 (CAL_DONE) | extracted |
+| noise of N (% FS rms, estimate) | 0.0312 | | 0.0286 | | 0.05 | extracted |
+| frozen calibration noise (% FS rms, estimate) | 0.0190 | | 0.0172 | | | extracted |
+| analog supply current (uA) | 3.50 | | | | 8 | extracted |
+
+In 10 mismatch samples at tt the offset is 0 in every sample, 0.024 % FS at most before
+rounding and 0.025 % FS uncalibrated, and the 5-point INL is 0.046 % FS at most. The offset
+before rounding plus three times the frozen calibration noise is 0.081 % FS (limit 0.1).
+
+The full scale is 0.6 % short of ideal: the comparator's delay is longer on the slow sensor
+ramps (415 ns at 10 mV/us) than on the fast cal 2 ramps (73 ns at 1 V/us, tt), and T0 takes
+out only the latter. This is a gain error, common to all parts, and a user calibration of
+gain removes it.
+
+## Transfer curve and INL
 
 ![transfer](transfer.png)
 
-doc/transfer.png: calibrated codes at the four corners against 2048 N(x); the error is a
-gain of -0.6 % of reading: the comparator's delay on the sensor ramps (about 0.4 us at
-10 mV/us) is longer than on the fast cal 2 ramps, so T0 takes out less delay than the
-conversions carry.
+Codes of the extracted circuit at the four corners against 2048 N(x) (sweep bench).
+
+![inl](inl.png)
+
+INL of the real-number model over 129 points from x = -0.5 to +0.5, before rounding, from the
+controller's stored counts (model bench, parameters extracted at each corner). The model's
+comparator delay against slope is fitted within 1 to 4.4 ns of the transistor ramps at every
+corner.
+
+## Noise
 
 ![noise](noise.png)
 
-doc/noise.png: the noise current into the ramp node from the whole core (bias splitter's leg,
-mirror, switches, comparator input) with the node held at 0.2 V, and the comparator's
-input-referred noise at its trip point, from .noise (noise bench). tools/noise_estimate.py
-integrates them through each ramp's window (DR-6); it is an estimate: ngspice has no periodic
-noise analysis.
+The noise current into the ramp node from the whole core and the comparator's input noise at
+its trip point, from .noise (noise bench, extracted). ngspice has no periodic noise analysis,
+so the noise of N is an estimate: each spectrum is integrated through the window of each ramp
+(tools/noise_estimate.py). The worst of x = 0 and x = +0.5 is given. The calibration noise is
+frozen into the offset until the next enable.
 
-Both plots are generated by tools/plot_datasheet.py from the run's folder.
+## Supply and power
 
-## Blocks (spice/, layout/)
+| | figure | condition | source |
+|---|---|---|---|
+| analog current, converting | 3.50 uA | tt, 1 uA reference included | extracted |
+| controller power | 2.26 mW | 1.32 V, -40 C Liberty, OpenSTA default activity | routed |
+| controller cells | 3,574 | area mapping | routed |
+| setup and hold slack at 100 MHz | +1.14 ns, +0.11 ns | slow and fast Liberty, 5 % derate | routed |
 
-| block | devices | drawn (um) | AVDD current | notes |
-|---|---|---|---|---|
-| fincat_bias | 26 MOS | schematic | 1 uA reference, legs 40 + 33 + 250 nA | series/parallel units of 0.15u/10u NMOS |
-| fincat_mirror | 15 MOS | 27.2 x 15.2 | 0.115 uA with its input leg | wide-swing cascode, 0.15u/40u stacks, units interleaved about one centroid with dummies |
-| fincat_switches | 38 MOS + 2 pF cap_cmim | 44.8 x 55.6 | 0.1 nA (tt) static | stacked 0.3u/0.13u NMOS against leakage; paths A and B mirror images about Cc, 1.6 fF on each pad |
-| fincat_comparator | 28 MOS + Miller cap_cmim | 30.2 x 23.6 | 2.25 to 2.79 uA | pair and load ABBA with dummies; td 0.42 us at 10 mV/us, 0.15 us at 130 mV/us (tt) |
+The controller's power is mostly its clock tree and the clock pins of its 264 flip-flops, at
+an activity that is not a measured workload.
 
-Block figures are from each block's configuration, `signoff run signoff/fincat_BLOCK.toml`
-(extracted, four corners), and from `make crossings` (doc/crossings.md); doc/design-notes.md
-lists what failed on the way.
+## Layout
 
 ![layout](layout.png)
 
-doc/layout.png: the mirror, the comparator and the switch matrix with Cc (left to right),
-drawn by tools/plot_layout.py from the GDS that `make layout` writes.
+The mirror (27.2 x 15.2 um), the comparator (30.2 x 23.6 um) and the switch matrix with Cc
+(44.8 x 55.6 um), left to right, drawn by layout/fincat_cells.tcl from the kit's device
+generators. Each passes DRC and LVS in its own configuration. The bias splitter and the
+core's wiring are not drawn yet; the estimated wire loads of spice/fincat_core.spice stand
+for the wiring.
 
-## Not yet as planned
+## Limits of use
 
-- No real-number model, no logic bench, no flow: signoff/pending.
-- OVR is held low, and the plausibility window and the calibration restart are not built.
+- **Sensor.** The total capacitance of both sides with their pads, Ca + Cb, must lie within
+  1.75 to 3.25 times Cc, or every conversion gives ERR. Cc is 1.82 to 2.16 pF over the
+  corners (model bench), so about 3.8 to 5.9 pF works everywhere; the bench sensor has 5 pF.
+- **Range.** Codes beyond +-1024 (x beyond +-0.625 with the bench sensor) raise OVR. They are
+  still computed, and saturate at -2048 and 2047.
+- **Pads.** Capacitance from a pad to AVSS counts as sensor capacitance, so it scales N; only
+  its difference between the two pads moves the offset. The core adds 1.6 fF on each pad
+  side. A pad bridged to the other gives ERR (logic bench).
+- **Clock.** 100 MHz sets the 5 ns time step and the 164 us time-out. A slower clock keeps
+  the codes' meaning but coarsens the steps, which the offset and INL figures assume.
+- **Reference.** IREF 1 uA and VR 0.4 V as in the bench. The ramp current must stay above
+  28.5 nA for the conversion period to stay within 75 us at x = +0.5.
+
+## Figures not met or not measured
+
+Every row of the specification is met in the run named above. Outside the rows:
+
+- The controller has 3,574 cells against a plan of about 400 (doc/design-notes.md).
+- The mirror's block noise is 11.3 ns over a 38 us ramp against an 11 ns block budget
+  (extracted, tt); the noise row of N is met.
+- The comparator's delay at 10 mV/us is 467 ns at ff, 1.32 V, 85 C with wcs passives, a
+  corner crossing outside the sign-off corners (doc/crossings.md), against its 500 ns budget.
+
+The plots are drawn by tools/plot_datasheet.py (transfer, INL, noise) and tools/plot_layout.py
+(layout) from the run's folders.
