@@ -210,10 +210,13 @@ Review of the revised plan
    * - R4-1 A planted ramp-current fault can fail no row, since the current cancels in N.
      - medium
      - The model bench prints the ramp current and the comparator's delay with rows of the
-       project's own.
-     - Model bench (not built).
-     - none
-     - not built (signoff/pending, fault_circuit_ramp)
+       project's own: ramp_current at least 28.5 nA (below it the conversion at x = +0.5
+       passes 75 us at slow_hot) and comparator_delay at most 500 ns at 10 mV/us.
+     - Model bench at the four corners; fault circuit_ramp of fincat.toml (IB_RAMP leg of
+       eight units where five were meant).
+     - ramp current 35.1 to 40.6 nA; with the slip 25.4 nA at tt and 24.7 nA at slow_hot,
+       caught
+     - yes
    * - R4-2 A sign slip in the delta correction is invisible with symmetric paths.
      - medium
      - A logic-bench case with 20 fF more on path A.

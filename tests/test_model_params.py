@@ -8,6 +8,7 @@ import pytest
 
 from tests.cases import model_cases
 from tools import model_params as mp
+from tools import spice_deck
 
 # the synthetic waveforms are drawn afresh for each session
 CASES = Path(tempfile.mkdtemp(prefix="fincat_model_cases_"))
@@ -236,7 +237,7 @@ def test_the_deck_bodies_give_what_the_extraction_reads():
     (1, "Total analysis time (seconds) = 10.1\n", True),
 ])
 def test_simulation_failures_are_seen(returncode, output, failed):
-    assert mp.simulation_failed(returncode, output) == failed
+    assert spice_deck.simulation_failed(returncode, output) == failed
 
 
 def test_plusargs_one_a_line():

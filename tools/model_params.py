@@ -1,19 +1,16 @@
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from tools import spice_deck
+
 ROOT = Path(__file__).resolve().parent.parent
 BODIES = ROOT / "benches" / "model"
 CORE = ROOT / "spice" / "fincat_core.spice"
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 S10 = 1.0e4          # 10 mV/us in V/s: the td curve's reference slope
 # The comparator's kickback bends the ramp within a few mV of its crossing: a ramp's slope
@@ -30,8 +27,6 @@ COMPARATOR_COPIES = 8
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
-FAILURE = re.compile(r"^\s*error|error:|timestep too small|simulation\(s\) aborted|"
-                     r"simulation interrupted|no simulations run", re.IGNORECASE | re.MULTILINE)
 
 
 class ExtractionError(Exception):
@@ -314,49 +309,25 @@ def body_run(body_text):
     return spice_number(tran.group(2)), wrdata.group(1), wrdata.group(2).split()
 
 
-def simulation_failed(returncode, output):
-    return returncode != 0 or FAILURE.search(output) is not None
-
-
-def run_deck(workdir, name, header, netlist, pdk_root):
+def run_deck(workdir, name, header, netlist, timeout_s=1800):
+    """Runs one extraction deck: the body behind the corner's header and cells, the kit's
+    standard cells and fincat_core without its own copies of the blocks."""
     body = BODIES / f"{name}.sp"
     if not body.is_file():
         raise ExtractionError(f"missing deck body {body}")
-    text = body.read_text()
-    tstop, datafile, vectors = body_run(text)
-    deck = workdir / f"{name}.sp"
-    deck.write_text("\n".join([
-        f"fincat model extraction: {name}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {Path(pdk_root) / STDCELLS}",
-        f".include {workdir / 'fincat_core.spice'}",
-        f".include {body}",
-        ".end", ""]))
+    tstop, datafile, vectors = body_run(body.read_text())
+    top = workdir / f"{name}_top.sp"
+    top.write_text(f"fincat model extraction: {name}\n.include {CORE}\n.include {body}\n.end\n")
     (workdir / datafile).unlink(missing_ok=True)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root))
-    with open(workdir / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
-                                stdout=log, stderr=subprocess.STDOUT)
-    output = (workdir / f"{name}.log").read_text(errors="replace")
-    if simulation_failed(result.returncode, output):
-        raise ExtractionError(f"{name}: simulation failed, see {workdir / (name + '.log')}")
+    try:
+        deck = spice_deck.compose(top, header, netlist, stdcells=True)
+        spice_deck.run(deck, workdir, name, timeout_s)
+    except spice_deck.DeckError as error:
+        raise ExtractionError(str(error)) from None
     data = read_wrdata(workdir / datafile, vectors)
     if data["time"][-1] < tstop * (1 - 1e-9):
         raise ExtractionError(f"{name}: data ends at {data['time'][-1]:g} s, before {tstop:g} s")
     return data
-
-
-def prepare(workdir, pdk_root):
-    workdir.mkdir(parents=True, exist_ok=True)
-    spiceinit = Path(pdk_root) / SPICEINIT
-    if not spiceinit.is_file():
-        raise ExtractionError(f"missing {spiceinit}")
-    shutil.copyfile(spiceinit, workdir / ".spiceinit")
-    # the blocks come from NETLIST: the core's own includes of them are left out
-    core = [line for line in CORE.read_text().splitlines(keepends=True)
-            if not line.lstrip().lower().startswith(".include")]
-    (workdir / "fincat_core.spice").write_text("".join(core))
 
 
 def main(argv=None):
@@ -367,16 +338,13 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args(argv)
     try:
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise ExtractionError("PDK_ROOT is not set")
         for f in (args.header, args.netlist):
             if not f.is_file():
                 raise ExtractionError(f"missing {f}")
         header = args.header.resolve()
         netlist = args.netlist.resolve()
         workdir = args.dir.resolve()
-        prepare(workdir, pdk_root)
+        workdir.mkdir(parents=True, exist_ok=True)
 
         values = spice_params(header.read_text())
         for name in ("vdd", "vr", "iref"):
@@ -394,7 +362,7 @@ def main(argv=None):
 
         names = ("comparator", "core_a", "core_b")
         with ThreadPoolExecutor(max_workers=max(args.jobs, 1)) as pool:
-            futures = {n: pool.submit(run_deck, workdir, n, header, netlist, pdk_root) for n in names}
+            futures = {n: pool.submit(run_deck, workdir, n, header, netlist) for n in names}
             data = {n: f.result() for n, f in futures.items()}
 
         core = {"a": core_ramps(data["core_a"], vdd, vr), "b": core_ramps(data["core_b"], vdd, vr)}

@@ -5,6 +5,8 @@ import re
 import subprocess
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+FAILURE = re.compile(r"^\s*error|error:|timestep too small|simulation\(s\) aborted|"
+                     r"simulation interrupted|no simulations run", re.IGNORECASE | re.MULTILINE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -14,6 +16,10 @@ SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 
 class DeckError(Exception):
     pass
+
+
+def simulation_failed(returncode, output):
+    return returncode != 0 or FAILURE.search(output) is not None
 
 
 def subckt_names(text):
@@ -95,7 +101,7 @@ def run(deck_text, folder, name, timeout_s):
             raise DeckError(f"{deck}: no result within {timeout_s} s") from None
     with open(log, errors="replace") as stream:
         text = stream.read()
-    errors = [line for line in text.splitlines() if re.match(r"^\s*error\b", line, re.IGNORECASE)]
-    if status != 0 or errors:
-        raise DeckError(f"{deck}: ngspice exit {status}{', ' + errors[0] if errors else ''} (log {log})")
+    if simulation_failed(status, text):
+        found = FAILURE.search(text)
+        raise DeckError(f"{deck}: ngspice exit {status}{', ' + found.group(0) if found else ''} (log {log})")
     return text

@@ -29,40 +29,46 @@ the internal node's charge and the comparator's delay (cal 2). With the bench se
 
 Files: `spice/` the blocks (one a file, each device's size with its reason), `layout/` the
 Magic script that draws the mirror, the switch matrix and the comparator from the kit's device
-generators, `rtl/` the controller, `benches/` the bench board and top, the whole-circuit,
-clock and noise decks and the block decks, `tools/` the measurement code (tested in
-`tests/`), `signoff/` the configurations, the locked limits and the pending list,
-`crossings/` the configuration of the corners' crossings, `doc/` the datasheet, the design
-notes, the crossings' results and the review table (doc/design_review.rst).
+generators, `rtl/` the controller, `model/` the real-number model of the analog core,
+`benches/` the bench board and top, the whole-circuit, clock and noise decks, the block decks,
+the model bench (with its extraction decks) and the logic bench, `flow/` the stock OpenROAD
+flow's configuration and constraints for the controller, `tools/` the measurement and
+extraction code (tested in `tests/`), `signoff/` the configurations, the locked limits and
+the pending list, `crossings/` the configuration of the corners' crossings, `doc/` the
+datasheet, the design notes, the crossings' results and the review table
+(doc/design_review.rst).
 
 ## Results
 
 From `signoff run signoff/fincat.toml`, the run that CI makes: the mirror, the switch matrix
 and the comparator simulated from their extracted layout (capacitance only), fincat_bias and
 the core's wiring as schematic with estimated wire loads, the controller's RTL acting in the
-run. Verdict: SIGNOFF OPEN, every binding row that is built met, the rest in signoff/pending.
-The sweep runs at the four corners and in 10 fixed-seed mismatch samples at tt; figures are
-the worst over them.
+run. Verdict: SIGNOFF PASS, with signoff/pending empty; the three drawn blocks' configurations
+also end in SIGNOFF PASS. The sweep runs at the four corners and in 10 fixed-seed mismatch
+samples at tt; figures are the worst over them.
 
 | row | figure | limit | corners | source | status |
 |---|---|---|---|---|---|
-| offset | 0 % FS; before rounding 0.0063 % FS (tt), 0 elsewhere; uncalibrated 0 | <= 0.1 | all four | extracted | met |
+| offset | 0 % FS; before rounding 0.0063 % FS (tt), 0 elsewhere | <= 0.1 | all four | extracted | met |
 | offset_mismatch | 0 % FS in all 10 samples; before rounding up to 0.024 % FS, uncalibrated up to 0.025 % FS | <= 0.1 | tt, 10 samples | extracted | met |
-| inl | 0 % FS at the corners; 0.046 % FS worst sample | <= 0.15 | all four | extracted | met |
+| inl | 0 % FS at the corners | <= 0.15 | all four | extracted | met |
 | conversion_time | 61.27 us (slow_hot); 53.13 us at tt | <= 75 | all four | extracted | met |
 | first_code | 206.77 us (slow_hot); 175.95 us at tt | <= 300 | all four | extracted | met |
-| supply_current | 3.50 uA analog (digital buffers 0.007 uA) | <= 8 | tt | extracted | met |
+| supply_current | 3.50 uA analog | <= 8 | tt | extracted | met |
 | noise | 0.0312 % FS rms (tt), 0.0286 (slow_hot) | <= 0.05 | tt, slow_hot | extracted, estimate from .noise | met |
-| model_agreement | not measured | <= 0.1 | all four | model | pending: no model yet |
+| model_agreement | 0.0147 % FS (slow_cold); 0.0014 to 0.0147 | <= 0.1 | all four | model against extracted | met |
 | function_tt | 0.317 % FS | <= 1 | tt | extracted | met |
 | function | 0.317 % FS at every corner | <= 1 | all four | extracted | met |
-| logic_bench, logic_reset | not measured | 0 | - | RTL | pending: no logic bench yet |
-| flow_setup, flow_hold, flow_route | not measured | >= 0, >= 0, 0 | - | routed netlist | pending: no flow yet |
-| offset_stretch (stretch) | 0 % FS | <= 0.05 | tt, 10 samples | extracted | met, gates nothing |
-| model_inl_stretch (stretch) | not measured | <= 0.05 | - | model | no model yet |
+| logic_bench | 0 failures in 51 cases | 0 | - | RTL around the model, Icarus | met |
+| logic_reset | 0 unknown outputs | 0 | - | RTL, Icarus | met |
+| flow_setup, flow_hold, flow_route | +1.137 ns, +0.114 ns, 0 violations | >= 0, >= 0, 0 | - | routed controller, slow and fast Liberty, 5 % derate | met |
+| offset_stretch (stretch) | 0 % FS | <= 0.05 | tt, 10 samples | extracted | met |
+| model_inl_stretch (stretch) | 0.0207 % FS (tt), 129 points before rounding | <= 0.05 | all four | model | met |
 | cal_noise (own, stretch) | 0.0190 % FS rms (tt), 0.0172 (slow_hot) | printed | tt, slow_hot | extracted, estimate from .noise | printed |
 | goal offset before rounding + 3 cal_noise | 0.024 + 3 x 0.0190 = 0.081 % FS | <= 0.1 | - | extracted | met |
-| clock_edge (own) | 0 half periods: both copies stored 4640 (cal 1 A) and 4639 (cal 1 B) at slow_cold | 0 | slow_cold | extracted | met |
+| clock_edge (own) | 0 half periods at slow_cold | 0 | slow_cold | extracted | met |
+| ramp_current (own) | 35.05 nA (slow_hot); 40.59 at tt | >= 28.5 | all four | extracted, model bench | met |
+| comparator_delay (own) | 460.8 ns (slow_hot) at 10 mV/us; 414.9 at tt | <= 500 | all four | extracted, model bench | met |
 
 The drawn blocks, each from `signoff run signoff/fincat_BLOCK.toml` (extracted, four corners):
 
@@ -72,17 +78,18 @@ The drawn blocks, each from `signoff run signoff/fincat_BLOCK.toml` (extracted, 
 | fincat_switches | 44.8 x 55.6 | 0 errors, match | sensor_reset: 3.8 pF sensor side after 1 us of reset | 1.00 uV (fast_hot) | 10 uV |
 | fincat_comparator | 30.2 x 23.6 | 0 errors, match | td_spread: delay at 10 mV/us less that at 130 mV/us | 294 ns (slow_hot) | 400 ns |
 
-The comparator's configuration also holds two planted faults, both caught: its Miller
-capacitor drawn twice its size in schematic and layout (td_spread 413 ns at slow_hot) and a
-dropped via stack at its bottom plate (LVS: 14 nets against 13). The cells are drawn in
-doc/layout.png (tools/plot_layout.py).
+Four planted faults are caught: in fincat_comparator.toml the Miller capacitor drawn twice its
+size in schematic and layout (td_spread 413 ns at slow_hot) and a dropped via stack at its
+bottom plate (LVS); in fincat.toml an IB_RAMP leg of eight units where five were meant
+(ramp_current 25.4 nA at tt) and a sign slip in the delta correction (logic_bench 4
+failures). The cells are drawn in doc/layout.png (tools/plot_layout.py).
 
 Other figures of the same run: calibrated full scale 1628 codes against 1638.4 ideal, a gain of
 -0.6 % of reading from the comparator's longer delay on the sensor ramps than in cal 2; T0/tA
-5.1 to 7.1 %; the ramp node's capacitance Cp (X with NA) 37 fF at tt (noise bench, 25 fF on
-the schematic); 5 to 20 d_cosim rewinds a sweep. One sweep simulates 900 us in about 60 s of
-CPU (about 15 simulated us a CPU second); the clock deck, with its analog clock, takes about
-25 s of CPU a simulated us and sets the length of the run: 27 min 36 s on 8 cores (the clock deck alone 1,508 s of CPU); `.ci/run` in a fresh clone took 1,777 s. The corners'
+5.1 to 7.1 %; the routed controller has 3,574 cells and draws 2.26 mW at OpenSTA's default
+activity. One sweep simulates 580 us in about 63 s of CPU; the model bench takes about a
+minute a corner; the clock deck, with its analog clock, takes 1,593 s of CPU at slow_cold and
+sets the length of the run. `.ci/run` in a fresh clone took 1,939 s on 8 cores. The corners'
 crossings are in doc/crossings.md, the datasheet in doc/datasheet.md.
 
 ## Use

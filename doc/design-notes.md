@@ -210,3 +210,17 @@ shows the same through CA. The crossing times still fit within a few ns, but the
 returns Cp of -31 fF and Q of 34 fC for the conversion ramps at slow_cold. These are
 effective values of the equation t = ((C + Cp) Vr + Q)/I + td, not capacitances; the model's
 N still agrees with the transistors' within 0.01 codes there (model bench).
+
+**The extraction decks ran out of window with a low ramp current.** With the IB_RAMP leg of
+the planted fault (25 nA), the first cal 1 ramp of the extraction needs 33 us, and its window
+ended 30 us after the release, so the model bench stopped with 'no rising crossing' instead of
+printing the low current. Cause: windows sized for 40 nA with little margin. Fix: every window
+is about twice its ramp at 40 nA, so currents down to 20 nA still cross; the transistor run of
+the model bench ends 10 us after the model's own first code instead of at a fixed time.
+
+**The first extraction ramp started before the ramp current had settled.** The extraction
+decks released cal 1 A 1 us after enable, while the mirror settles in 9 to 15 us, so the
+current of cal 1 came out 0.6 % low at tt (40.34 nA against 40.58 nA in the later ramps).
+Fix: the first release follows the controller's own 32 us settle, and the windows were
+widened (above). The model's 2048 N at x = +0.25 moved from 0.27 to 0.02 codes from the
+transistors' (model bench, tt, extracted).
