@@ -214,7 +214,7 @@ Review of the revised plan
        passes 75 us at slow_hot) and comparator_delay at most 500 ns at 10 mV/us.
      - Model bench at the four corners; fault circuit_ramp of fincat.toml (IB_RAMP leg of
        eight units where five were meant).
-     - ramp current 35.1 to 40.6 nA; with the slip 25.4 nA at tt and 24.7 nA at slow_hot,
+     - ramp current 35.1 to 40.6 nA; with the slip 24.4 to 25.4 nA at the four corners,
        caught
      - yes
    * - R4-2 A sign slip in the delta correction is invisible with symmetric paths.

@@ -27,15 +27,22 @@ def transfer(folder, out):
     top.plot(x, [2048 * sweep_figures.ideal_n(v) for v in x], color="0.7", lw=3, label="2048 N(x), ideal")
     for corner in CORNERS:
         log = Path(folder, "spec", "sweep", corner, "run.log")
-        if not log.exists():
-            raise SystemExit(f"plot_datasheet: {log} is missing; run signoff first")
+        model_log = Path(folder, "spec", "model", corner, "model.log")
+        for path in (log, model_log):
+            if not path.exists():
+                raise SystemExit(f"plot_datasheet: {path} is missing; run signoff first")
         points = sorted(codes(log))
         xs, cs = zip(*points)
-        top.plot(xs, cs, "o", ms=4, label=corner)
-        bottom.plot(xs, [c - 2048 * sweep_figures.ideal_n(v) for v, c in points], "o-", ms=4, label=corner)
+        line, = top.plot(xs, cs, "o", ms=4, label=f"{corner}, transistors")
+        bottom.plot(xs, [c - 2048 * sweep_figures.ideal_n(v) for v, c in points], "o", ms=4,
+                    color=line.get_color())
+        sweep = model_figures.model_conversions(model_log.read_text(errors="replace"))[1:]
+        model_xs = [conv["x"] for conv in sweep]
+        bottom.plot(model_xs, [conv["code"] - 2048 * sweep_figures.ideal_n(v) for v, conv in zip(model_xs, sweep)],
+                    lw=0.8, color=line.get_color())
     top.set_ylabel("CODE")
     top.legend(fontsize=8)
-    top.set_title("FINCAT transfer, extracted core, sweep bench", fontsize=10)
+    top.set_title("FINCAT transfer: sweep bench (points), model's 129 codes (lines)", fontsize=10)
     bottom.set_ylabel("CODE - 2048 N (LSB)")
     bottom.set_xlabel("sensor x  (Ca, Cb = 2 pF (1 +- x), 0.5 pF pads)")
     for axis in (top, bottom):

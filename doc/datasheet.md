@@ -48,11 +48,15 @@ reset with its sensor switch closed.
 | conversion | sensor A, then sensor B: t1, t2, then the divide (29 clocks) | 53.1 us at x = +0.5 |
 
 The first code comes 172 to 207 us after EN rises, and a conversion at x = +0.5 repeats every
-53 to 61 us (corners below). The conversion period grows with the sensor's total capacitance CA + CB, pads included:
-about 2 us + (CA + CB + 2 Cp) VR / I + 2 td + 0.3 us, with Cp about 50 fF and I about 40 nA. CODE, CODE_RAW and OVR change with
-the rising clock edge at which VALID rises, about 290 ns after the B crossing, during the next
-conversion's first reset. EN low or RST_N low resets every node, opens the path and
-calibration switches and turns the bias off (EN_A low) within three clocks.
+53 to 61 us (corners below). The conversion period grows with the sensor's total capacitance
+CA + CB, pads included: about 2 us + (CA + CB + 2 Cp) VR / I + 2 td + 0.3 us, with Cp about
+50 fF and I about 40 nA.
+
+VALID rises about 290 ns after the B crossing, during the next conversion's first reset.
+CODE and OVR are loaded 14 clocks before VALID and CODE_RAW with it; all three hold until the
+next conversion's divide, so they are read while VALID is high or on any later edge before
+the next VALID. EN low or RST_N low resets every node, opens the path and calibration
+switches and turns the bias off (EN_A low) within three clocks.
 
 ## Output codes and flags
 
@@ -71,17 +75,17 @@ given beside CODE for diagnosis.
 No VALID and no new CODE are given with an error. An error in a calibration phase, or a
 delta or T0 beyond its limit, restarts the calibration from cal 1 with CAL_DONE low, without
 a new settle. The T0 limit of 40 % of tA stands far above the 5.1 to 7.1 % that the core gives
-at its corners, and far below what a comparator or node fault gives.
+at its corners.
 
 ## Characteristics
 
 Bench sensor: Ca, Cb = 2 pF (1 +- x), each behind 1 kOhm with 0.5 pF of pad to AVSS
 (N = 0.8 x, full scale 1638 codes for x = -0.5 to +0.5, 0.1 % FS = 1.64 LSB). The sources are:
 
-- extracted: the whole circuit on transistors, the mirror, the switch matrix and the
-  comparator extracted from their layout (capacitance only), the bias splitter and the core's
-  wiring as schematic, the controller's RTL in the run (sweep, noise and model benches of
-  `signoff run signoff/fincat.toml`)
+- extracted: the mirror, the switch matrix and the comparator extracted from their layout
+  (capacitance only), the bias splitter and the core's wiring as schematic (sweep, noise and
+  model benches of `signoff run signoff/fincat.toml`, in the run that `.ci/run` makes); the
+  sweep and the model bench's transistor run hold the whole circuit with the controller's RTL
 - model: the real-number model with the controller in Icarus, its parameters extracted at the
   same corner (model bench)
 - routed: the controller after the stock OpenROAD flow (flow bench)
@@ -110,14 +114,15 @@ before rounding plus three times the frozen calibration noise is 0.081 % FS (lim
 
 The full scale is 0.6 % short of ideal: the comparator's delay is longer on the slow sensor
 ramps (415 ns at 10 mV/us) than on the fast cal 2 ramps (73 ns at 1 V/us, tt), and T0 takes
-out only the latter. This is a gain error, common to all parts, and a user calibration of
-gain removes it.
+out only the latter. The full scale is the same 1628 codes at every corner, so a gain
+calibration in the system removes it.
 
 ## Transfer curve and INL
 
 ![transfer](transfer.png)
 
-Codes of the extracted circuit at the four corners against 2048 N(x) (sweep bench).
+Codes of the extracted circuit at the four corners against 2048 N(x) (sweep bench, points),
+and the error of the model's 129 codes at each corner (model bench, lines).
 
 ![inl](inl.png)
 
@@ -168,14 +173,17 @@ for the wiring.
 - **Pads.** Capacitance from a pad to AVSS counts as sensor capacitance, so it scales N; only
   its difference between the two pads moves the offset. The core adds 1.6 fF on each pad
   side. A pad bridged to the other gives ERR (logic bench).
-- **Clock.** 100 MHz sets the 5 ns time step and the 164 us time-out. A slower clock keeps
-  the codes' meaning but coarsens the steps, which the offset and INL figures assume.
+- **Clock.** 100 MHz sets the 5 ns time step, the 164 us time-out, the 32 us settle and the
+  1 us resets. A slower clock keeps the codes' meaning but coarsens the steps, which the
+  offset and INL figures assume; a faster one shortens the settle and the resets, which the
+  ramp current and the sensor reset need.
 - **Reference.** IREF 1 uA and VR 0.4 V as in the bench. The ramp current must stay above
   28.5 nA for the conversion period to stay within 75 us at x = +0.5.
 
-## Figures not met or not measured
+## Budgets outside the rows
 
-Every row of the specification is met in the run named above. Outside the rows:
+Every row of the specification is met in the run named above. Two budgets of the plan are
+missed, and one is met with little margin:
 
 - The controller has 3,574 cells against a plan of about 400 (doc/design-notes.md).
 - The mirror's block noise is 11.3 ns over a 38 us ramp against an 11 ns block budget
