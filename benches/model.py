@@ -1,7 +1,6 @@
 """Model bench: parameters, the transistor point at x = +0.25, the model in Icarus, figures."""
 
 import os
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -21,14 +20,7 @@ def environment(name):
 
 
 def command(arguments, log, timeout_s):
-    with open(log, "w") as stream:
-        try:
-            status = subprocess.run(arguments, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT,
-                                    timeout=timeout_s).returncode
-        except subprocess.TimeoutExpired:
-            raise model_figures.ModelError(f"{arguments[0]}: no result within {timeout_s} s") from None
-    with open(log, errors="replace") as stream:
-        text = stream.read()
+    status, text = spice_deck.logged(arguments, ROOT, log, timeout_s)
     if status != 0:
         raise model_figures.ModelError(f"{' '.join(arguments[:3])}: exit {status} (log {log})")
     return text

@@ -2,12 +2,11 @@
 
 import re
 
-from tools.sweep_figures import PHASES, SweepError, ideal_fs_codes, read_events
+from tools.sweep_figures import FIELD, PHASES, SweepError, ideal_fs_codes, read_events
 
 FS_X = (-0.5, 0.5)
 POINT_X = 0.25
 MODEL_LINE = re.compile(r"^fincat_model:\s+(\w+)\s*(.*)$")
-FIELD = re.compile(r"(\w+)=(\S+)")
 CONV_FIELDS = {"t_ns", "x", "t1", "t2", "delta2", "t0", "code", "raw", "err", "ovr"}
 
 
@@ -78,18 +77,27 @@ def model_conversions(text):
     return found
 
 
-def endpoint_inl(xs, fines):
-    """Largest distance of the codes from the line through their ends at x = -0.5 and +0.5,
-    in % of that span."""
+def fine_codes(convs):
+    """The code before rounding of each model conversion, from its stored counts."""
+    return [fine_code(conv["t1"], conv["t2"], conv["delta2"], conv["t0"]) for conv in convs]
+
+
+def endpoint_deviations(xs, fines):
+    """Distance of each code from the line through the codes at x = -0.5 and +0.5, in % of
+    that span."""
     ends = [fines[xs.index(x)] if x in xs else None for x in FS_X]
     if None in ends:
         raise ModelError("the sweep needs points at x = -0.5 and +0.5")
     span = ends[1] - ends[0]
     if span <= 0:
         raise ModelError(f"the codes do not rise with x (span {span:.3f})")
-    worst = max(abs(fine - ends[0] - (x - FS_X[0]) / (FS_X[1] - FS_X[0]) * span)
-                for x, fine in zip(xs, fines))
-    return 100 * worst / span
+    return [100 * (fine - ends[0] - (x - FS_X[0]) / (FS_X[1] - FS_X[0]) * span) / span
+            for x, fine in zip(xs, fines)]
+
+
+def endpoint_inl(xs, fines):
+    """Largest distance of the codes from their end-point line, in % of its span."""
+    return max(abs(deviation) for deviation in endpoint_deviations(xs, fines))
 
 
 def figures(transistor_text, model_text):
@@ -103,11 +111,9 @@ def figures(transistor_text, model_text):
     first = convs[0]
     if abs(first["x"] - POINT_X) > 1e-9:
         raise ModelError(f"the model's first code is at x = {first['x']}, not {POINT_X}")
-    fines = []
-    for conv in convs:
-        fine = fine_code(conv["t1"], conv["t2"], conv["delta2"], conv["t0"])
+    fines = fine_codes(convs)
+    for conv, fine in zip(convs, fines):
         check_rounding(fine, conv["code"], f"model at x = {conv['x']:+.4f}")
-        fines.append(fine)
     sweep = convs[1:]
     xs = [round(conv["x"], 6) for conv in sweep]
     return {

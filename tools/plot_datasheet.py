@@ -58,11 +58,9 @@ def model_inl(folder, out):
         if not log.exists():
             raise SystemExit(f"plot_datasheet: {log} is missing; run signoff first")
         sweep = model_figures.model_conversions(log.read_text(errors="replace"))[1:]
-        xs = np.array([conv["x"] for conv in sweep])
-        fines = np.array([model_figures.fine_code(conv["t1"], conv["t2"], conv["delta2"], conv["t0"])
-                          for conv in sweep])
-        line = fines[0] + (xs - xs[0]) / (xs[-1] - xs[0]) * (fines[-1] - fines[0])
-        axis.plot(xs, 100 * (fines - line) / (fines[-1] - fines[0]), lw=1, label=corner)
+        xs = [round(conv["x"], 6) for conv in sweep]
+        deviations = model_figures.endpoint_deviations(xs, model_figures.fine_codes(sweep))
+        axis.plot(xs, deviations, lw=1, label=corner)
     axis.set_title("INL before rounding, real-number model, 129 points", fontsize=10)
     axis.set_ylabel("% FS (end-point)")
     axis.set_xlabel("sensor x")

@@ -78,6 +78,19 @@ def compose(body, header, netlist, stdcells=False, replace=None):
     return text
 
 
+def logged(arguments, cwd, log, timeout_s, env=None):
+    """Runs a command with its output into log; returns its exit status and the log's text.
+    A time-out fails."""
+    with open(log, "w") as stream:
+        try:
+            status = subprocess.run(arguments, cwd=cwd, stdout=stream, stderr=subprocess.STDOUT,
+                                    env=env, timeout=timeout_s).returncode
+        except subprocess.TimeoutExpired:
+            raise DeckError(f"{arguments[-1]}: no result within {timeout_s} s") from None
+    with open(log, errors="replace") as stream:
+        return status, stream.read()
+
+
 def run(deck_text, folder, name, timeout_s):
     """Runs ngspice in batch on the deck in folder; returns the log's text. A non-zero exit,
     a time-out or an ngspice error line fails."""
@@ -92,15 +105,7 @@ def run(deck_text, folder, name, timeout_s):
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as stream:
         stream.write(deck_text)
-    with open(log, "w") as stream:
-        try:
-            status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream,
-                                    stderr=subprocess.STDOUT, env=environment,
-                                    timeout=timeout_s).returncode
-        except subprocess.TimeoutExpired:
-            raise DeckError(f"{deck}: no result within {timeout_s} s") from None
-    with open(log, errors="replace") as stream:
-        text = stream.read()
+    status, text = logged(["ngspice", "-b", deck], folder, log, timeout_s, environment)
     if simulation_failed(status, text):
         found = FAILURE.search(text)
         raise DeckError(f"{deck}: ngspice exit {status}{', ' + found.group(0) if found else ''} (log {log})")
