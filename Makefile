@@ -49,11 +49,11 @@ lint: $(RTL)
 	verilator --lint-only -Wall $(RTL)
 
 # The main job: one sweep at one corner, printing each code as the bench logic logged it.
-sweep: cosim
+sweep: cosim layout
 	signoff sim signoff/fincat.toml sweep --corner $(CORNER) --samples 0 --out $(BUILD)/sweep-$(CORNER) -j 1
 	@grep -h '^fincat_bench: code' $(BUILD)/sweep-$(CORNER)/spec/sweep/$(CORNER)/run.log
 
-noise:
+noise: layout
 	signoff sim signoff/fincat.toml noise --corner $(CORNER) --samples 0 --out $(BUILD)/noise-$(CORNER) -j 1
 
 # The corners' crossings, outside CI: each block bench and the sweep once at each crossing.

@@ -21,8 +21,8 @@ module fincat_cosim #(
 
     // ---- bench sequencer ----
     // Enable at 1 us; drop it 5 us into the first conversion's A ramp (an abort, DR-2) and
-    // enable again 10 us later; then one conversion at each x of the schedule, the sensor
-    // stepped at each VALID, while both paths are held in reset (DR-3, DR-7).
+    // enable again 10 us later; then one conversion at each x of the schedule. x moves at each
+    // VALID, and each side of the sensor takes it while its own path is held in reset (DR-7).
     // x = xq / 4: +0.5, +0.5, -0.5, -0.25, 0, +0.25.
     localparam int N_CODES = 6;
     function automatic logic signed [2:0] XQ(input logic [31:0] i);
@@ -91,8 +91,13 @@ module fincat_cosim #(
     end
 
     // The sensor's capacitances in 0.5 pF steps above 1 pF: Ca = 2 pF (1 + x), Cb = 2 pF (1 - x).
-    wire [2:0] n_a = 3'(xq + 3'sd2);
-    wire [2:0] n_b = 3'(3'sd2 - xq);
+    // A side is stepped only while RA and SA (RB and SB) hold it at 0 V, so no charge moves.
+    reg [2:0] n_a = 3'(XQ(FIRST) + 3'sd2);
+    reg [2:0] n_b = 3'(3'sd2 - XQ(FIRST));
+    always @(posedge clk) begin
+        if (sw[8] && sw[3]) n_a <= 3'(xq + 3'sd2);
+        if (sw[7] && sw[2]) n_b <= 3'(3'sd2 - xq);
+    end
     assign dout = {sw, en_a, en_cmd, n_a, n_b, valid};
 endmodule
 

@@ -6,16 +6,6 @@ module fincat_model_tb;
     real vdd = 1.2, vr = 0.4;
     int  points = 129;            // the fine sweep from x = -0.5 to +0.5
 
-    // ---- bench sensor ----
-    localparam real C0 = 2e-12;
-    localparam real CPAD = 0.5e-12;
-    real x = 0.25;
-    real pad_a, pad_b;
-    always_comb begin
-        pad_a = C0 * (1.0 + x) + CPAD;
-        pad_b = C0 * (1.0 - x) + CPAD;
-    end
-
     // ---- clock, reset, enable ----
     reg clk = 1'b0, rst_n = 1'b0, en = 1'b0;
     always #5 clk = ~clk;
@@ -23,6 +13,17 @@ module fincat_model_tb;
     wire        cmp, en_a, valid, cal_done, err, ovr;
     wire [9:0]  sw;
     wire [11:0] code, code_raw;
+
+    // ---- bench sensor ----
+    // Each side takes x only while RA and SA (RB and SB) hold it at 0 V, as in the transistor run.
+    localparam real C0 = 2e-12;
+    localparam real CPAD = 0.5e-12;
+    real x = 0.25;
+    real pad_a = C0 * 1.25 + CPAD, pad_b = C0 * 0.75 + CPAD;
+    always @(posedge clk) begin
+        if (sw[8] && sw[3]) pad_a <= C0 * (1.0 + x) + CPAD;
+        if (sw[7] && sw[2]) pad_b <= C0 * (1.0 - x) + CPAD;
+    end
 
     fincat_afe u_afe (
         .AVDD(vdd), .AVSS(0.0), .IREF(1e-6), .VR(vr), .PADA(pad_a), .PADB(pad_b),
@@ -35,8 +36,8 @@ module fincat_model_tb;
     );
 
     // ---- sequence ----
-    // The first conversion is at x = +0.25, the transistor run's point; the sensor then steps
-    // at each VALID, while both paths are held in reset, through the fine sweep.
+    // The first conversion is at x = +0.25, the transistor run's point; x then steps at each
+    // VALID through the fine sweep.
     int k = 0;
     initial begin
         void'($value$plusargs("vdd=%g", vdd));

@@ -20,7 +20,7 @@ Iref1 avdd iref1 {iref}
 Rref1 avdd iref1 100meg
 Xb1 avdd 0 iref1 ena ibr1 ibc1 ibk1 fincat_bias
 Xm1 avdd 0 ibr1 ibc1 x1 ena fincat_mirror
-Xs1 avdd 0 x1 pad1a pad1b lo lo hi hi hi lo lo lo lo lo fincat_switches
+Xs1 avdd 0 x1 vr pad1a pad1b lo lo hi hi hi lo lo lo lo lo fincat_switches
 Xc1 avdd 0 x1 vr ibk1 ena cmp1 fincat_comparator
 Cw_x1 x1 0 15f
 Cw_r1 ibr1 0 5f

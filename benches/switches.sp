@@ -8,21 +8,27 @@ FINCAT switch matrix: sensor reset, charge released onto X, Cc, off-leakage, pad
 * settle case: 3.3 pF sensor + 0.5 pF pad = the 3.8 pF of x = +0.5 with its parasitics
 .param cset=3.3p
 .param iramp=40n
-* held states of xl (1 = control high); default: conversion A at the end of its ramp
-.param kRX=0 kRA=0 kRB=1 kRC=1 kPA=1 kPB=0 kSA=1 kSB=1 kCA=0 kCB=0 vxl=0.4 vpl=0.4
+* held states of xl (1 = control high); default: conversion A
+.param kRX=0 kRA=0 kRB=0 kRC=0 kPA=1 kPB=0 kSA=1 kSB=0 kCA=0 kCB=1 vxl=0.4 kpf=1
 
 VAVDD avdd 0 {vdd}
 VDVDD dvdd 0 {vdd}
 VAL   avddl 0 {vdd}
 VHI   hi 0 {vdd}
 VLO   lo 0 0
+* Vr through 10 kOhm with 10 pF at the pin, as on the board
+VVR   vrs 0 {vr}
+RVR   vrs vr 10k
+CVR   vr 0 10p
+VLVR  l_vr 0 {vr}
 
 * ---- control sources (100 ps edges) ----
 * release of the resets, on a clock edge at 1.01 us
 VREL  crel 0 PULSE({vdd} 0 1.01u 100p 100p 1 2)
 * sensor switches open one clock (10 ns) before the release
 VSOP  csop 0 PULSE({vdd} 0 1.0u 100p 100p 1 2)
-* settle case: resets close and PA opens at 0.2 us
+* settle case: the pre-reset of conversion A closes RX, RA, PA and SA at 0.2 us on a sensor
+* side left at 0.4 V by its last ramp
 VRES  cres 0 PULSE(0 {vdd} 0.2u 100p 100p 1 2)
 VPOF  cpof 0 PULSE({vdd} 0 0.2u 100p 100p 1 2)
 
@@ -35,15 +41,15 @@ CSEN SN 0 {C}
 * ================= xs: reset of the charged sensor side through SA and RA =================
 xbs1  s_rx  cres dvdd 0 sg13g2_buf_2
 xbs2  s_ra  cres dvdd 0 sg13g2_buf_2
-xbs3  s_rb  hi   dvdd 0 sg13g2_buf_2
-xbs4  s_rc  hi   dvdd 0 sg13g2_buf_2
-xbs5  s_pa  cpof dvdd 0 sg13g2_buf_2
+xbs3  s_rb  lo   dvdd 0 sg13g2_buf_2
+xbs4  s_rc  lo   dvdd 0 sg13g2_buf_2
+xbs5  s_pa  cres dvdd 0 sg13g2_buf_2
 xbs6  s_pb  lo   dvdd 0 sg13g2_buf_2
-xbs7  s_sa  hi   dvdd 0 sg13g2_buf_2
-xbs8  s_sb  hi   dvdd 0 sg13g2_buf_2
+xbs7  s_sa  cres dvdd 0 sg13g2_buf_2
+xbs8  s_sb  lo   dvdd 0 sg13g2_buf_2
 xbs9  s_ca  lo   dvdd 0 sg13g2_buf_2
-xbs10 s_cb  lo   dvdd 0 sg13g2_buf_2
-xs avdd 0 s_x s_pada s_padb s_rx s_ra s_rb s_rc s_pa s_pb s_sa s_sb s_ca s_cb fincat_switches
+xbs10 s_cb  hi   dvdd 0 sg13g2_buf_2
+xs avdd 0 s_x vr s_pada s_padb s_rx s_ra s_rb s_rc s_pa s_pb s_sa s_sb s_ca s_cb fincat_switches
 CXS s_x 0 0.3p
 xsena s_pada s_sna sensor C={cset}
 xsenb s_padb s_snb sensor C={csen}
@@ -60,7 +66,7 @@ xbqa7  qa_sa csop dvdd 0 sg13g2_buf_2
 xbqa8  qa_sb csop dvdd 0 sg13g2_buf_2
 xbqa9  qa_ca lo   dvdd 0 sg13g2_buf_2
 xbqa10 qa_cb lo   dvdd 0 sg13g2_buf_2
-xqa avdd 0 qa_x qa_pada qa_padb qa_rx qa_ra qa_rb qa_rc qa_pa qa_pb qa_sa qa_sb qa_ca qa_cb fincat_switches
+xqa avdd 0 qa_x vr qa_pada qa_padb qa_rx qa_ra qa_rb qa_rc qa_pa qa_pb qa_sa qa_sb qa_ca qa_cb fincat_switches
 CXQA qa_x 0 0.3p
 * the ramp starts 50 ns after the release, so the step on X is the released charge alone
 IQA avdd qa_x PULSE(0 {iramp} 1.06u 1n 1n 1 2)
@@ -78,7 +84,7 @@ xbqb7  qb_sa csop dvdd 0 sg13g2_buf_2
 xbqb8  qb_sb csop dvdd 0 sg13g2_buf_2
 xbqb9  qb_ca lo   dvdd 0 sg13g2_buf_2
 xbqb10 qb_cb lo   dvdd 0 sg13g2_buf_2
-xqb avdd 0 qb_x qb_pada qb_padb qb_rx qb_ra qb_rb qb_rc qb_pa qb_pb qb_sa qb_sb qb_ca qb_cb fincat_switches
+xqb avdd 0 qb_x vr qb_pada qb_padb qb_rx qb_ra qb_rb qb_rc qb_pa qb_pb qb_sa qb_sb qb_ca qb_cb fincat_switches
 CXQB qb_x 0 0.3p
 IQB avdd qb_x PULSE(0 {iramp} 1.06u 1n 1n 1 2)
 xsqb1 qb_pada qb_sna sensor C={csen}
@@ -87,15 +93,15 @@ xsqb2 qb_padb qb_snb sensor C={csen}
 * ================= xc1: cal 1 A, ramp on Cc through PA and CA =================
 xbc1  c1_rx crel dvdd 0 sg13g2_buf_2
 xbc2  c1_ra crel dvdd 0 sg13g2_buf_2
-xbc3  c1_rb hi   dvdd 0 sg13g2_buf_2
+xbc3  c1_rb crel dvdd 0 sg13g2_buf_2
 xbc4  c1_rc crel dvdd 0 sg13g2_buf_2
 xbc5  c1_pa hi   dvdd 0 sg13g2_buf_2
 xbc6  c1_pb lo   dvdd 0 sg13g2_buf_2
 xbc7  c1_sa csop dvdd 0 sg13g2_buf_2
 xbc8  c1_sb csop dvdd 0 sg13g2_buf_2
 xbc9  c1_ca hi   dvdd 0 sg13g2_buf_2
-xbc10 c1_cb lo   dvdd 0 sg13g2_buf_2
-xc1 avdd 0 c1_x c1_pada c1_padb c1_rx c1_ra c1_rb c1_rc c1_pa c1_pb c1_sa c1_sb c1_ca c1_cb fincat_switches
+xbc10 c1_cb hi   dvdd 0 sg13g2_buf_2
+xc1 avdd 0 c1_x vr c1_pada c1_padb c1_rx c1_ra c1_rb c1_rc c1_pa c1_pb c1_sa c1_sb c1_ca c1_cb fincat_switches
 CXC1 c1_x 0 0.3p
 IC1 avdd c1_x PULSE(0 {iramp} 1.06u 1n 1n 1 2)
 xsc11 c1_pada c1_sna sensor C={csen}
@@ -122,10 +128,11 @@ xbl7  l_sa l_csa dvdd 0 sg13g2_buf_2
 xbl8  l_sb l_csb dvdd 0 sg13g2_buf_2
 xbl9  l_ca l_cca dvdd 0 sg13g2_buf_2
 xbl10 l_cb l_ccb dvdd 0 sg13g2_buf_2
-xl avddl 0 l_x l_pada l_padb l_rx l_ra l_rb l_rc l_pa l_pb l_sa l_sb l_ca l_cb fincat_switches
-* X forced to the top of the ramp; PADA at the ramp (SA closed) or at 0 V (reset pad)
+xl avddl 0 l_x l_vr l_pada l_padb l_rx l_ra l_rb l_rc l_pa l_pb l_sa l_sb l_ca l_cb fincat_switches
+* X forced along the ramp (dc sweeps); PADA follows it (SA closed) or sits at 0 V (reset pad)
 VLX  l_x 0 {vxl}
-VLPD l_pada 0 dc {vpl} ac 1
+VLPD l_pada lpd 0 ac 1
+ELPD lpd 0 l_x 0 {kpf}
 VLPB2 l_padb 0 0
 
 .control
@@ -158,35 +165,39 @@ let cpb_ff = (cb - 0.3p)*1e15
 let cc_pf = (c1 - ca)*1e12
 print settle_ns resid_uv_1us
 print qa_fc qb_fc qdiff_fc
-print cpa_ff cpb_ff cc_pf
+* NA and NB are alike in every cal 1 ramp, so a difference between them reaches the
+* conversions uncalibrated
+let dcp_ff = abs(cpa_ff - cpb_ff)
+let dq_fc = abs(qdiff_fc)
+print cpa_ff cpb_ff cc_pf dcp_ff dq_fc
 
-* ---------- .op leakage of the held states (X at 0.4 V) ----------
-* conversion A: PA, SA closed, RX, RA, PB, CA open with 0.4 V across (PADA at 0.4 V)
-op
-let ileak_conv_pa = abs(i(vlx) + i(vlpd))*1e12
-let iavdd_na = abs(i(val))*1e9
+* ---------- leakage of the held states, mean over the ramp (X swept 0 to 0.4 V) ----------
+* conversion A: PA, SA closed; RX, RA, PB, CA open, PB and CA against Vr (PADA follows X)
+dc VLX 0 0.4 0.01
+let ileak_conv_pa = mean(abs(i(vlx) + i(vlpd)))*1e12
+let iavdd_na = abs(i(val)[0])*1e9
 print ileak_conv_pa iavdd_na
 set il1 = $&ileak_conv_pa
-* cal 1 A: PA, CA closed; RX, RA, RC, PB, CB, SA open (PADA reset to 0 V)
+* cal 1 A: PA, CA and CB closed; RX, RA, RB, RC, PB, SA, SB open (PADA reset to 0 V)
 alterparam kSA=0
-alterparam kSB=0
-alterparam kRC=0
 alterparam kCA=1
-alterparam vpl=0
+alterparam kpf=0
 reset
-op
-let ileak_cal1_pa = abs(i(vlx))*1e12
+dc VLX 0 0.4 0.01
+let ileak_cal1_pa = mean(abs(i(vlx)))*1e12
 print ileak_cal1_pa
 set il2 = $&ileak_cal1_pa
-* cal 2 A: PA alone closed; RX, RA, PB, CA, SA open
+* cal 2 A: PA alone closed; RX, RA, PB, CA, SA open, path B and Cc reset
 alterparam kCA=0
+alterparam kCB=0
+alterparam kRB=1
 alterparam kRC=1
 reset
-op
-let ileak_cal2_pa = abs(i(vlx))*1e12
+dc VLX 0 0.4 0.01
+let ileak_cal2_pa = mean(abs(i(vlx)))*1e12
 print ileak_cal2_pa
 * worst of the three states (max of two as (a + b + |a - b|)/2)
-* (each op makes a new plot: the earlier values come back through variables)
+* (each analysis makes a new plot: the earlier values come back through variables)
 let lw = ($il1 + $il2 + abs($il1 - $il2))/2
 let ileak_pa = (lw + ileak_cal2_pa + abs(lw - ileak_cal2_pa))/2
 print ileak_pa

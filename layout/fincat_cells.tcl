@@ -296,6 +296,7 @@ proc switches_y {level} {
         t_n     8.7
         t_x     9.4
         t_nc   10.1
+        t_vr   10.8
         island 11.6
         cap    13.2
     } $level]
@@ -307,6 +308,11 @@ proc switches_slot {k} {
 
 proc switches_column {j} {
     return [expr {1.6 * $j}]
+}
+
+# Eighteen slots a side and a margin of one column
+proc switches_half {} {
+    return [switches_column 19]
 }
 
 # PRIMITIVES
@@ -356,11 +362,14 @@ proc switches_port {name index layer x y} {
 # cell's lower left corner at the box, and with a single gate contact the source and drain bars
 # sit 0.095 um off the cell's centre, away from the gate contact.
 
-proc switches_nfet {name x} {
+# Every NMOS channel has its top edge 0.15 um above the row and widens downwards, so the gate
+# contact and the top of the source and drain bars sit alike at any width.
+proc switches_nfet {name x {w 0.3}} {
     set y [switches_y nrow]
-    box values [format %.3fum [expr {$x - 0.405}]] [format %.3fum [expr {$y + 0.095 - 0.425}]] \
-        [format %.3fum [expr {$x - 0.405}]] [format %.3fum [expr {$y + 0.095 - 0.425}]]
-    magic::gencell sg13g2::sg13_lv_nmos $name w 0.3 l 0.13 nf 1 \
+    set x0 [format %.3fum [expr {$x - 0.405}]]
+    set y0 [format %.3fum [expr {$y - 0.03 - $w}]]
+    box values $x0 $y0 $x0 $y0
+    magic::gencell sg13g2::sg13_lv_nmos $name w $w l 0.13 nf 1 \
         topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
     layout_rect m1 [expr {$x - 0.145}] [expr {$y + 0.40}] [expr {$x + 0.145}] [expr {$y + 0.70}]
     switches_via via1 $x [expr {$y + 0.55}]
@@ -392,7 +401,7 @@ proc switches_pgate {x track} {
     switches_via2 $x $y
 }
 
-# Inverter gates, one line tapped at the control track
+# NMOS and PMOS gates on one line tapped at the control track
 proc switches_igate {x track} {
     switches_vwire m2 $x [expr {[switches_y nrow] + 0.55}] [expr {[switches_y prow] - 0.75}]
     switches_via2 $x [switches_y $track]
@@ -434,152 +443,240 @@ proc switches_bar {row x1 x2} {
     layout_rect m1 [expr {min($x1, $x2) - 0.13}] [expr {$y - 0.08}] [expr {max($x1, $x2) + 0.13}] [expr {$y + 0.08}]
 }
 
+# Column from a contact bar of one row to the other
+proc switches_riser {x} {
+    switches_via1 $x [switches_y nrow]
+    switches_via1 $x [switches_y prow]
+    switches_vwire m2 $x [switches_y nrow] [switches_y prow]
+}
+
 # ONE PATH
 # One procedure draws both paths with the sign of x (path A left, path B right), so each device
-# and wire of path B mirrors its path A twin about the axis through Cc. RC takes the two slots
-# left of the axis and RX the two on the right, drawn alike.
+# and wire of path B mirrors its path A twin about the axis through Cc. Slots 1 to 3 hold the
+# hold of Cc, drawn apart. RC takes slots 4 and 5 left of the axis and RX the same slots on the
+# right, drawn alike.
 
 proc switches_path {s p} {
     set inner [expr {-0.255 * $s}]
     set outer [expr {0.255 * $s}]
-    foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13} {
+    for {set k 1} {$k <= 18} {incr k} {
         set x($k) [expr {$s * [switches_slot $k]}]
-    }
-    foreach j {1 2 3 4 5 6 7 8 9 10 11 12 13} {
-        set c($j) [expr {$s * [switches_column $j]}]
+        set c($k) [expr {$s * [switches_column $k]}]
     }
     set axis [expr {$s > 0 ? "X" : "C"}]
 
     # NMOS row
-    switches_nfet MR${axis}2 $x(1)
-    switches_nfet MR${axis}1 $x(2)
-    switches_nfet MP${p}N1 $x(3)
-    switches_nfet MP${p}N2 $x(4)
-    switches_nfet MC${p}N1 $x(5)
-    switches_nfet MC${p}N2 $x(6)
-    switches_nfet MP${p}I1 $x(7)
-    switches_nfet MC${p}I1 $x(8)
-    switches_nfet MS${p}I1 $x(9)
-    switches_nfet MR${p}2 $x(10)
-    switches_nfet MR${p}1 $x(11)
-    switches_nfet MS${p}N2 $x(12)
-    switches_nfet MS${p}N1 $x(13)
+    switches_nfet MR${axis}2 $x(4)
+    switches_nfet MR${axis}1 $x(5)
+    switches_nfet MP${p}N1 $x(6) 0.45
+    switches_nfet MP${p}N2 $x(7) 0.45
+    switches_nfet MC${p}N1 $x(8) 1.0
+    switches_nfet MC${p}N2 $x(9) 1.0
+    switches_nfet MP${p}I1 $x(10)
+    switches_nfet MC${p}I1 $x(11)
+    switches_nfet MS${p}I1 $x(12)
+    switches_nfet MR${p}K $x(13)
+    switches_nfet MR${p}I1 $x(14)
+    switches_nfet MR${p}3 $x(15)
+    switches_nfet MR${p}2 $x(16)
+    switches_nfet MR${p}1 $x(17)
+    switches_nfet MS${p}N $x(18) 0.9
 
     # PMOS row
-    switches_pfet MP${p}P $x(3) 0.3
-    switches_pfet MC${p}P $x(5) 0.3
-    switches_pfet MP${p}I2 $x(7) 0.6
-    switches_pfet MC${p}I2 $x(8) 0.6
-    switches_pfet MS${p}I2 $x(9) 0.6
-    switches_pfet MS${p}P $x(13) 0.3
+    switches_pfet MP${p}P $x(6) 0.3
+    switches_pfet MC${p}P $x(8) 0.3
+    switches_pfet MP${p}I2 $x(10) 0.6
+    switches_pfet MC${p}I2 $x(11) 0.6
+    switches_pfet MS${p}I2 $x(12) 0.6
+    switches_pfet MR${p}I2 $x(14) 0.6
+    switches_pfet MS${p}P $x(18) 0.3
 
     # axis reset, RX on X or RC on NC
-    switches_nrail [expr {$x(1) + $inner}]
-    switches_bar nrow [expr {$x(1) + $outer}] [expr {$x(2) + $inner}]
-    switches_nstub [expr {$x(2) + $outer}] [expr {$s > 0 ? "b_x" : "b_nc"}]
-    switches_ngate $x(1) g_r
-    switches_ngate $x(2) g_r
+    switches_nrail [expr {$x(4) + $inner}]
+    switches_bar nrow [expr {$x(4) + $outer}] [expr {$x(5) + $inner}]
+    switches_nstub [expr {$x(5) + $outer}] [expr {$s > 0 ? "b_x" : "b_nc"}]
+    switches_ngate $x(4) g_r
+    switches_ngate $x(5) g_r
 
     # path switch, X to the path node
-    switches_nstub [expr {$x(3) + $inner}] b_x
-    switches_bar nrow [expr {$x(3) + $outer}] [expr {$x(4) + $inner}]
-    switches_bar nrow [expr {$x(4) + $outer}] [expr {$x(5) + $inner}]
-    switches_ngate $x(3) g_p
-    switches_ngate $x(4) g_p
-    switches_pstub [expr {$x(3) + $inner}] t_x
-    switches_pstub [expr {$x(3) + $outer}] t_n
-    switches_pgate $x(3) g_pn
+    switches_nstub [expr {$x(6) + $inner}] b_x
+    switches_bar nrow [expr {$x(6) + $outer}] [expr {$x(7) + $inner}]
+    switches_bar nrow [expr {$x(7) + $outer}] [expr {$x(8) + $inner}]
+    switches_ngate $x(6) g_p
+    switches_ngate $x(7) g_p
+    switches_pstub [expr {$x(6) + $inner}] t_x
+    switches_pstub [expr {$x(6) + $outer}] t_n
+    switches_pgate $x(6) g_pn
 
     # calibration switch, path node to NC
-    switches_bar nrow [expr {$x(5) + $outer}] [expr {$x(6) + $inner}]
-    switches_nstub [expr {$x(6) + $outer}] b_nc
-    switches_ngate $x(5) g_c
-    switches_ngate $x(6) g_c
-    switches_pstub [expr {$x(5) + $inner}] t_n
-    switches_pstub [expr {$x(5) + $outer}] t_nc
-    switches_pgate $x(5) g_cn
+    switches_bar nrow [expr {$x(8) + $outer}] [expr {$x(9) + $inner}]
+    switches_nstub [expr {$x(9) + $outer}] b_nc
+    switches_ngate $x(8) g_c
+    switches_ngate $x(9) g_c
+    switches_pstub [expr {$x(8) + $inner}] t_n
+    switches_pstub [expr {$x(8) + $outer}] t_nc
+    switches_pgate $x(8) g_cn
 
     # inverters, output on the column inside each
-    foreach k {7 8 9} track {g_p g_c g_s} {
+    foreach k {10 11 12 14} track {g_p g_c g_s g_r} {
         set column $c([expr {$k - 1}])
         switches_bar nrow [expr {$x($k) + $inner}] $column
         switches_bar prow [expr {$x($k) + $inner}] $column
-        switches_via1 $column [switches_y nrow]
-        switches_via1 $column [switches_y prow]
-        switches_vwire m2 $column [switches_y nrow] [switches_y prow]
+        switches_riser $column
         switches_nrail [expr {$x($k) + $outer}]
         switches_prail [expr {$x($k) + $outer}]
         switches_igate $x($k) $track
     }
-    switches_via2 $c(6) [switches_y g_pn]
-    switches_via2 $c(7) [switches_y g_cn]
-    switches_via2 $c(8) [switches_y g_pn]
+    switches_via2 $c(9) [switches_y g_pn]
+    switches_via2 $c(10) [switches_y g_cn]
+    switches_via2 $c(11) [switches_y g_pn]
 
     # path reset
-    switches_nrail [expr {$x(10) + $inner}]
-    switches_bar nrow [expr {$x(10) + $outer}] [expr {$x(11) + $inner}]
-    switches_bar nrow [expr {$x(11) + $outer}] [expr {$x(12) + $inner}]
-    switches_ngate $x(10) g_r
-    switches_ngate $x(11) g_r
+    switches_nrail [expr {$x(15) + $inner}]
+    switches_bar nrow [expr {$x(15) + $outer}] [expr {$x(16) + $inner}]
+    switches_bar nrow [expr {$x(16) + $outer}] [expr {$x(17) + $inner}]
+    switches_ngate $x(15) g_r
+    switches_ngate $x(16) g_r
+    switches_ngate $x(17) g_r
+
+    # keeper from VR to the lower middle node, gated by the inverter beside it
+    switches_ngate $x(13) g_p
+    switches_via2 $c(13) [switches_y g_p]
+    switches_hwire m3 [switches_y g_p] $x(13) $c(13)
+    switches_bar nrow [expr {$x(13) + $inner}] $c(12)
+    switches_via1 $c(12) [switches_y nrow]
+    switches_vwire m2 $c(12) [switches_y nrow] [switches_y t_vr]
+    switches_via2 $c(12) [switches_y t_vr]
+
+    # middle node on the free end of the NC level
+    switches_nstub [expr {$x(13) + $outer}] b_nc
+    switches_hwire m3 [switches_y b_nc] [expr {$x(13) + $outer}] $c(15)
+    switches_via1 $c(15) [switches_y nrow]
+    switches_vwire m2 $c(15) [switches_y nrow] [switches_y b_nc]
+    switches_via2 $c(15) [switches_y b_nc]
 
     # sensor switch at the pad edge
-    switches_bar nrow [expr {$x(12) + $outer}] [expr {$x(13) + $inner}]
-    switches_ngate $x(12) g_s
-    switches_ngate $x(13) g_s
-    switches_pstub [expr {$x(13) + $inner}] t_n
-    switches_pgate $x(13) g_pn
+    switches_bar nrow [expr {$x(17) + $outer}] [expr {$x(18) + $inner}]
+    switches_ngate $x(18) g_s
+    switches_pstub [expr {$x(18) + $inner}] t_n
+    switches_pgate $x(18) g_pn
 
     # pad, on the outermost column
-    switches_bar nrow [expr {$x(13) + $outer}] $c(13)
-    switches_bar prow [expr {$x(13) + $outer}] $c(13)
-    switches_via1 $c(13) [switches_y nrow]
-    switches_via1 $c(13) [switches_y prow]
-    switches_vwire m2 $c(13) [switches_y nrow] [switches_y prow]
-    switches_hwire m2 [switches_y g_s] $c(13) [expr {$s * 22.255}]
+    switches_bar nrow [expr {$x(18) + $outer}] $c(18)
+    switches_bar prow [expr {$x(18) + $outer}] $c(18)
+    switches_riser $c(18)
+    switches_hwire m2 [switches_y g_s] $c(18) [expr {$s * ([switches_half] - 0.145)}]
 
     # path node columns and tracks
-    switches_via1 $c(4) [switches_y nrow]
-    switches_vwire m2 $c(4) [switches_y b_n] [switches_y t_n]
-    switches_via2 $c(4) [switches_y b_n]
-    switches_via2 $c(4) [switches_y t_n]
-    switches_via1 $c(11) [switches_y nrow]
-    switches_vwire m2 $c(11) [switches_y nrow] [switches_y b_n]
-    switches_via2 $c(11) [switches_y b_n]
-    switches_hwire m3 [switches_y b_n] $c(4) $c(11)
-    switches_hwire m3 [switches_y t_n] [expr {$x(3) + $outer}] [expr {$x(13) + $inner}]
+    switches_via1 $c(7) [switches_y nrow]
+    switches_vwire m2 $c(7) [switches_y b_n] [switches_y t_n]
+    switches_via2 $c(7) [switches_y b_n]
+    switches_via2 $c(7) [switches_y t_n]
+    switches_via1 $c(17) [switches_y nrow]
+    switches_vwire m2 $c(17) [switches_y nrow] [switches_y b_n]
+    switches_via2 $c(17) [switches_y b_n]
+    switches_hwire m3 [switches_y b_n] $c(7) $c(17)
+    switches_hwire m3 [switches_y t_n] [expr {$x(6) + $outer}] [expr {$x(18) + $inner}]
 
     # X column up to the top channel
-    switches_vwire m2 $c(1) [switches_y b_x] [switches_y t_x]
-    switches_via2 $c(1) [switches_y b_x]
-    switches_via2 $c(1) [switches_y t_x]
+    switches_vwire m2 $c(4) [switches_y b_x] [switches_y t_x]
+    switches_via2 $c(4) [switches_y b_x]
+    switches_via2 $c(4) [switches_y t_x]
 
     # control columns from the bottom edge
-    foreach j {2 3 5 9 10} track {g_r g_p g_c g_r g_s} {
+    foreach j {5 6 8 14 16} track {g_r g_p g_c g_r g_s} {
         switches_vwire m2 $c($j) [switches_y edge] [switches_y $track]
         switches_via2 $c($j) [switches_y $track]
     }
 
-    # gate-channel tracks
-    switches_hwire m3 [switches_y g_r] $x(1) $c(2)
-    switches_hwire m3 [switches_y g_r] $c(9) $x(11)
-    switches_hwire m3 [switches_y g_p] $x(3) $x(7)
-    switches_hwire m3 [switches_y g_c] $x(5) $x(8)
-    switches_hwire m3 [switches_y g_s] $x(9) $x(13)
-    switches_hwire m3 [switches_y g_pn] $x(3) $c(6)
-    switches_hwire m3 [switches_y g_pn] $c(8) $x(13)
-    switches_hwire m3 [switches_y g_cn] $x(5) $c(7)
+    # gate-channel tracks, the calibration control on to the hold in slot 1
+    switches_hwire m3 [switches_y g_r] $x(4) $c(5)
+    switches_hwire m3 [switches_y g_r] $x(14) $x(17)
+    switches_hwire m3 [switches_y g_p] $x(6) $x(10)
+    switches_hwire m3 [switches_y g_c] $x(1) $x(11)
+    switches_hwire m3 [switches_y g_s] $x(12) $x(18)
+    switches_hwire m3 [switches_y g_pn] $x(6) $c(9)
+    switches_hwire m3 [switches_y g_pn] $c(11) $x(18)
+    switches_hwire m3 [switches_y g_cn] $x(8) $c(10)
 
     # bottom plate of Cc down to the AVSS rail
-    set xs [expr {$s * 22.0}]
-    layout_rect m5 [expr {$s * 18.0}] [switches_y cap] [expr {$s * 22.4}] [expr {[switches_y cap] + 0.8}]
-    switches_pad m4 $xs [expr {[switches_y cap] + 0.4}] 0.4
-    switches_via via4 $xs [expr {[switches_y cap] + 0.4}]
-    switches_vwire m4 $xs [switches_y avss] [expr {[switches_y cap] + 0.4}] 0.4
+    set xs [expr {$s * ([switches_half] - 0.4)}]
+    set yc [expr {[switches_y cap] + 0.4}]
+    layout_rect m5 [expr {$s * 18.0}] [switches_y cap] [expr {$s * [switches_half]}] [expr {[switches_y cap] + 0.8}]
+    switches_pad m4 $xs $yc 0.4
+    switches_via via4 $xs $yc
+    switches_vwire m4 $xs [switches_y avss] $yc 0.4
     switches_pad m2 $xs [switches_y avss] 0.4
     switches_pad m3 $xs [switches_y avss] 0.4
     switches_via via3 $xs [switches_y avss]
     switches_via via2 $xs [switches_y avss]
     switches_via via1 $xs [switches_y avss]
+}
+
+# HOLD OF CC
+# HC = NOT(RC OR (CA AND CB)) and the stack from NC to VR, in slots 1 to 3 either side of the
+# axis. The CA and CB legs are twins in slot 1 of their own paths, so both controls see the same
+# load. The RC legs sit in slot 2 of path A, beside RC, and the stack in slots 2 and 3 of path B.
+# Slot 3 of path A is empty.
+
+proc switches_hold {} {
+    for {set k 1} {$k <= 3} {incr k} {
+        set a($k) [expr {-[switches_slot $k]}]
+        set b($k) [switches_slot $k]
+    }
+    set offset 0.255 ;# source and drain off the slot's centre
+
+    # devices
+    switches_nfet MHCD2 $a(1)
+    switches_nfet MHCD3 $b(1)
+    switches_nfet MHCD1 $a(2)
+    switches_nfet MHCN1 $b(2)
+    switches_nfet MHCN2 $b(3)
+    switches_pfet MHCU2 $a(1) 0.6
+    switches_pfet MHCU3 $b(1) 0.6
+    switches_pfet MHCU1 $a(2) 0.6
+
+    # pull-down, HC through CA and CB in series or RC to AVSS
+    switches_bar nrow [expr {$a(1) + $offset}] [expr {$b(1) - $offset}]
+    switches_nrail [expr {$b(1) + $offset}]
+    switches_bar nrow [expr {$a(1) - $offset}] [expr {$a(2) + $offset}]
+    switches_nrail [expr {$a(2) - $offset}]
+
+    # pull-up, RC from AVDD to HCU, then CA and CB in parallel to HC
+    switches_bar prow [expr {$a(1) + $offset}] [expr {$b(1) - $offset}]
+    switches_prail [expr {$a(2) - $offset}]
+    switches_pstub [expr {$a(1) + $offset}] t_n
+    switches_pstub [expr {$a(2) + $offset}] t_n
+    switches_hwire m3 [switches_y t_n] [expr {$a(2) + $offset}] [expr {$a(1) + $offset}]
+
+    # inputs
+    switches_igate $a(1) g_c
+    switches_igate $b(1) g_c
+    switches_igate $a(2) g_r
+    switches_hwire m3 [switches_y g_r] $a(2) [expr {-[switches_slot 4]}]
+
+    # HC, on the free stretch of the RC level
+    set column [expr {-[switches_column 1]}]
+    switches_bar prow [expr {$a(1) - $offset}] $column
+    switches_riser $column
+    switches_via2 $column [switches_y g_r]
+    set column [switches_column 1]
+    switches_bar prow [expr {$b(1) + $offset}] $column
+    switches_via1 $column [switches_y prow]
+    switches_vwire m2 $column [switches_y g_r] [switches_y prow]
+    switches_via2 $column [switches_y g_r]
+    switches_ngate $b(2) g_r
+    switches_ngate $b(3) g_r
+    switches_hwire m3 [switches_y g_r] [expr {-[switches_column 1]}] $b(3)
+
+    # stack from NC to VR, and the VR column from the bottom edge to the keepers' track
+    switches_nstub [expr {$b(2) - $offset}] b_nc
+    switches_bar nrow [expr {$b(2) + $offset}] [expr {$b(3) - $offset}]
+    set column [switches_column 3]
+    switches_bar nrow [expr {$b(3) + $offset}] $column
+    switches_via1 $column [switches_y nrow]
+    switches_vwire m2 $column [switches_y edge] [switches_y t_vr]
+    switches_via2 $column [switches_y t_vr]
 }
 
 # CELL
@@ -589,6 +686,7 @@ proc switches_path {s p} {
 
 proc draw_fincat_switches {} {
     box values 0 0 0 0
+    set half [switches_half]
 
     # Cc, top plate on NC and bottom plate to AVSS. Raise the generator's size limit of 30 um,
     # since the kit's MIM rules allow 75 um a side.
@@ -597,28 +695,31 @@ proc draw_fincat_switches {} {
 
     switches_path -1 A
     switches_path 1 B
+    switches_hold
 
     # rails with their ties
     set ya [switches_y avss]
-    layout_rect m1 -22.4 [expr {$ya - 0.3}] 22.4 [expr {$ya + 0.3}]
-    layout_rect psd -22.2 [expr {$ya - 0.2}] 22.2 [expr {$ya + 0.2}]
-    layout_rect psc -22.0 [expr {$ya - 0.08}] 22.0 [expr {$ya + 0.08}]
+    layout_rect m1 -$half [expr {$ya - 0.3}] $half [expr {$ya + 0.3}]
+    layout_rect psd [expr {0.2 - $half}] [expr {$ya - 0.2}] [expr {$half - 0.2}] [expr {$ya + 0.2}]
+    layout_rect psc [expr {0.4 - $half}] [expr {$ya - 0.08}] [expr {$half - 0.4}] [expr {$ya + 0.08}]
     set yd [switches_y avdd]
-    layout_rect nwell -21.4 [expr {[switches_y prow] - 0.9}] 21.4 [expr {$yd + 0.6}]
-    layout_rect m1 -22.4 [expr {$yd - 0.3}] 22.4 [expr {$yd + 0.3}]
-    layout_rect nsd -21.0 [expr {$yd - 0.2}] 21.0 [expr {$yd + 0.2}]
-    layout_rect nsc -20.8 [expr {$yd - 0.08}] 20.8 [expr {$yd + 0.08}]
+    layout_rect nwell [expr {1.0 - $half}] [expr {[switches_y prow] - 0.9}] [expr {$half - 1.0}] [expr {$yd + 0.6}]
+    layout_rect m1 -$half [expr {$yd - 0.3}] $half [expr {$yd + 0.3}]
+    layout_rect nsd [expr {1.4 - $half}] [expr {$yd - 0.2}] [expr {$half - 1.4}] [expr {$yd + 0.2}]
+    layout_rect nsc [expr {1.6 - $half}] [expr {$yd - 0.08}] [expr {$half - 1.6}] [expr {$yd + 0.08}]
 
     # X tracks and port
-    switches_hwire m3 [switches_y b_x] [expr {-[switches_slot 3] - 0.255}] [expr {[switches_slot 3] + 0.255}]
-    switches_hwire m3 [switches_y t_x] [expr {-[switches_slot 3] - 0.255}] [expr {[switches_slot 3] + 0.255}]
+    set xx [expr {[switches_slot 6] + 0.255}]
+    switches_hwire m3 [switches_y b_x] -$xx $xx
+    switches_hwire m3 [switches_y t_x] -$xx $xx
     switches_vwire m2 0 [switches_y edge] [switches_y b_x]
     switches_via2 0 [switches_y b_x]
 
     # NC tracks and the axis column up to the top plate
-    set xnc [expr {[switches_slot 6] + 0.255}]
+    set xnc [expr {[switches_slot 9] + 0.255}]
     switches_hwire m3 [switches_y b_nc] -$xnc $xnc
-    switches_hwire m3 [switches_y t_nc] [expr {-[switches_slot 5] - 0.255}] [expr {[switches_slot 5] + 0.255}]
+    set xnc [expr {[switches_slot 8] + 0.255}]
+    switches_hwire m3 [switches_y t_nc] -$xnc $xnc
     set yi [switches_y island]
     switches_vwire m2 0 [switches_y b_nc] $yi
     switches_via2 0 [switches_y b_nc]
@@ -632,23 +733,29 @@ proc draw_fincat_switches {} {
     switches_via via5 0 $yi
     layout_rect m6 -0.82 [expr {$yi - 0.82}] 0.82 [expr {[switches_y cap] + 1.6}]
 
+    # VR track of the keepers and the hold
+    set xvr [switches_column 12]
+    switches_hwire m3 [switches_y t_vr] -$xvr $xvr
+
     # ports, in the order of the schematic
-    switches_port AVDD 1 m1 -22.2 $yd
-    switches_port AVSS 2 m1 -22.2 $ya
-    switches_port X 3 m2 0 [switches_y edge]
-    switches_port PADA 4 m2 -22.2 [switches_y g_s]
-    switches_port PADB 5 m2 22.2 [switches_y g_s]
     set edge [switches_y edge]
-    switches_port RX 6 m2 [switches_column 2] $edge
-    switches_port RA 7 m2 [expr {-[switches_column 9]}] $edge
-    switches_port RB 8 m2 [switches_column 9] $edge
-    switches_port RC 9 m2 [expr {-[switches_column 2]}] $edge
-    switches_port PA 10 m2 [expr {-[switches_column 3]}] $edge
-    switches_port PB 11 m2 [switches_column 3] $edge
-    switches_port SA 12 m2 [expr {-[switches_column 10]}] $edge
-    switches_port SB 13 m2 [switches_column 10] $edge
-    switches_port CA 14 m2 [expr {-[switches_column 5]}] $edge
-    switches_port CB 15 m2 [switches_column 5] $edge
+    set side [expr {$half - 0.2}]
+    switches_port AVDD 1 m1 -$side $yd
+    switches_port AVSS 2 m1 -$side $ya
+    switches_port X 3 m2 0 $edge
+    switches_port VR 4 m2 [switches_column 3] $edge
+    switches_port PADA 5 m2 -$side [switches_y g_s]
+    switches_port PADB 6 m2 $side [switches_y g_s]
+    switches_port RX 7 m2 [switches_column 5] $edge
+    switches_port RA 8 m2 [expr {-[switches_column 14]}] $edge
+    switches_port RB 9 m2 [switches_column 14] $edge
+    switches_port RC 10 m2 [expr {-[switches_column 5]}] $edge
+    switches_port PA 11 m2 [expr {-[switches_column 6]}] $edge
+    switches_port PB 12 m2 [switches_column 6] $edge
+    switches_port SA 13 m2 [expr {-[switches_column 16]}] $edge
+    switches_port SB 14 m2 [switches_column 16] $edge
+    switches_port CA 15 m2 [expr {-[switches_column 8]}] $edge
+    switches_port CB 16 m2 [switches_column 8] $edge
 }
 
 # FINCAT_COMPARATOR

@@ -43,7 +43,7 @@ module fincat_afe (
     real q_b_cal2  = arg("q_b_cal2",  1.3735e-15);
     real q_b_conv  = arg("q_b_conv",  3.5691e-15);
 
-    real cc        = arg("cc",        2.00091e-12);      // what Cc adds to the node, F
+    real cc        = arg("cc",        2.00091e-12);      // cal 1 less cal 2: Cc and the idle node, F
 
     real td0       = arg("td0",       29.825e-9);        // td(s) = td0 + td1 sqrt(S10/s) + td2 S10/s, s
     real td1       = arg("td1",       432.245e-9);
@@ -134,8 +134,8 @@ module fincat_afe (
         real  now, vx, c_path, c_total, q_release, charge, t_x;
         real  c_node [NODES];
         logic link [NODES][NODES];
-        logic held_node [NODES];
-        logic held, was_held, path_b, both;
+        logic reset_node [NODES], held_node [NODES];
+        logic hold, held, was_held, path_b, both;
         int   phase;
 
         now = $realtime * 1.0e-9;
@@ -165,19 +165,24 @@ module fincat_afe (
                 for (int j = 0; j < NODES; j++)
                     if (link[i][k] && link[k][j]) link[i][j] = 1'b1;
 
-        // a reset holds its whole node set at 0 V
+        // A reset holds its whole node set at 0 V. Cc's hold, on while RC is open and CA and CB
+        // are not both closed, holds NC's set at Vr: in a conversion the idle path rests there.
+        hold = !SW[RC] && !(SW[CA] && SW[CB]);
         for (int n = 0; n < NODES; n++) begin
-            held_node[n] = (SW[RX] && link[n][NX]) || (SW[RA] && link[n][NA]) ||
-                           (SW[RB] && link[n][NB]) || (SW[RC] && link[n][NC]);
-            if (held_node[n]) v[n] = 0.0;
+            reset_node[n] = (SW[RX] && link[n][NX]) || (SW[RA] && link[n][NA]) ||
+                            (SW[RB] && link[n][NB]) || (SW[RC] && link[n][NC]);
+            held_node[n]  = reset_node[n] || (hold && link[n][NC]);
+            if (reset_node[n])     v[n] = 0.0;
+            else if (held_node[n]) v[n] = VR;
         end
         held = held_node[NX];
 
         // phase and path of the X set
-        // X alone is outside the sequence and ramps as cal 2 of path A; with both paths joined
-        // the two paths' values add.
-        path_b = link[NX][NB] && !link[NX][NA];
-        both   = link[NX][NA] && link[NX][NB];
+        // PA or PB chooses the path: in cal 1 both calibration switches join NA, NC and NB to
+        // X. X alone is outside the sequence and ramps as cal 2 of path A; with PA and PB both
+        // closed the two paths' values add.
+        path_b = SW[PB] && !SW[PA];
+        both   = SW[PA] && SW[PB];
         if (link[NX][NPA] || link[NX][NPB]) phase = CONV;
         else if (link[NX][NC])              phase = CAL1;
         else                                phase = CAL2;
@@ -186,7 +191,7 @@ module fincat_afe (
         q_release = q_of(path_b, phase) + (both ? q_of(1'b1, phase) : 0.0);
         current   = i_of(path_b, phase) * IREF / iref_nom;
 
-        // NA and NB are part of the path's Cp and carry the voltage of X
+        // NA and NB are part of the path's Cp (in cal 1 both are) and carry the voltage of X
         for (int n = 0; n < NODES; n++) c_node[n] = 0.0;
         c_node[NC]  = cc;
         c_node[NPA] = PADA;
@@ -197,7 +202,7 @@ module fincat_afe (
 
         // charge sharing into the new X set; a release draws the switches' charge
         if (held) begin
-            vx = 0.0;
+            vx = v[NX];
         end else begin
             charge = c_path * v[NX];
             for (int n = 0; n < NODES; n++) if (link[NX][n]) charge += c_node[n] * v[n];

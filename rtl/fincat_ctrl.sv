@@ -74,38 +74,41 @@ module fincat_ctrl #(
     wire               timeout = &periods;
 
     // Switch pattern of a phase. pre = 1 while the selected path is reset before its ramp.
+    // Every switch that is open against a ramp has Vr or the same ramp on its far side: in a
+    // conversion the idle path's calibration switch is closed, so that path rests on Cc, which
+    // the switch matrix holds at Vr; in cal 1 both calibration switches are closed, so NA, NC
+    // and NB ramp together and the A and B ramps see the same open switches.
     function automatic [9:0] pattern(input phase_t ph, input logic b, input logic pre);
         logic [9:0] s;
         s = '0;
         s[RX] = pre;
-        if (!b) begin
-            s[PA] = 1'b1;
-            s[RA] = pre;
-            s[RB] = 1'b1;                      // the other path stays reset (DR-3)
-        end else begin
-            s[PB] = 1'b1;
-            s[RB] = pre;
-            s[RA] = 1'b1;
-        end
+        if (!b) s[PA] = 1'b1;
+        else    s[PB] = 1'b1;
         case (ph)
             P_CAL1: begin
+                s[RA] = pre;
+                s[RB] = pre;
                 s[RC] = pre;
-                s[CA] = !b;
-                s[CB] = b;
+                s[CA] = 1'b1;
+                s[CB] = 1'b1;
                 // Sensor switches close with the resets, so the pads are held at 0 V, and
                 // open one clock before the ramp (DR-2): see the S_PRE state.
                 s[SA] = pre;
                 s[SB] = pre;
             end
             P_CAL2: begin
+                s[RA] = b ? 1'b1 : pre;             // the other path stays reset
+                s[RB] = b ? pre : 1'b1;
                 s[RC] = 1'b1;
                 s[SA] = pre;
                 s[SB] = pre;
             end
-            default: begin                      // conversion
-                s[RC] = 1'b1;
-                s[SA] = 1'b1;                   // selected: the sensor; other: held reset
-                s[SB] = 1'b1;
+            default: begin                          // conversion
+                if (!b) begin
+                    s[RA] = pre; s[SA] = 1'b1; s[CB] = 1'b1;
+                end else begin
+                    s[RB] = pre; s[SB] = 1'b1; s[CA] = 1'b1;
+                end
             end
         endcase
         return s;

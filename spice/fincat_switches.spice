@@ -1,60 +1,93 @@
-.subckt fincat_switches AVDD AVSS X PADA PADB RX RA RB RC PA PB SA SB CA CB
+.subckt fincat_switches AVDD AVSS X VR PADA PADB RX RA RB RC PA PB SA SB CA CB
 
 * PADA -SA- NA -PA- X -PB- NB -SB- PADB, NA -CA- NC -CB- NB, Cc from NC to AVSS.
 * Every device of path B has the size of its path A twin, so the charge released onto X and
 * the off-leakage are alike on both paths. The 40 nA ramp drops microvolts across any switch.
 
-* Leakage sets the sizes. In this kit the lv NMOS has a strong reverse short-channel
-* effect: at ff, 1.32 V, 85 C and 0.4 V across, an off device leaks about 0.86 nA per um
-* at L = 0.13 um but 7.4 nA per um at L = 0.5 um, and below W = 0.2 um the narrow-width
-* effect raises it again (0.31 nA at W = 0.15 um, 0.27 nA at W = 0.3 um). So every NMOS
-* that can see 0.4 V while open is a stack of two W = 0.3 um, L = 0.13 um units
-* (0.11 nA, a third of one unit), and is no wider: even the sensor reset (SA + RA, four
-* units in series) settles 3.8 pF to 10 uV in 0.57 us at ss, 1.08 V, -20 C (0.65 us at 85 C).
-* Small devices also keep X, the pads and the released charge small.
+* Leakage and on-resistance set the sizes. At ff, 1.32 V, 85 C an off lv NMOS with 0.4 V
+* across leaks about 0.9 nA per um at L = 0.13 um (7.4 nA per um at L = 0.5 um, a strong
+* reverse short-channel effect), so every NMOS that is open against a ramp is a stack of two
+* L = 0.13 um units. Its leakage stops where the far side sits at Vr: the unit on the ramp then
+* has a negative Vgs once the ramp has passed about 50 mV, so it leaks about a tenth of the
+* charge it would leak towards 0 V. Idle nodes are therefore held at Vr (Cc by HC, decoded
+* here from the controls, and the idle path through its calibration switch) and so are the
+* middle nodes of RA and RB (keepers).
+* At ss, 1.08 V, -20 C the NMOS is near threshold at 0.4 V (PMOS off), so a unit's
+* on-resistance moves by tens of percent with its threshold, and R C of a sensor switch is not
+* seen by cal 1. At ff, 1.32 V, 85 C a closed NMOS leaks about 0.8 nA per um2 of gate into its
+* channel, 9 % apart between matched devices, and a sensor switch is closed in conversions
+* only. SA, SB are sized between the two; CA, CB are wide, since both are closed in every
+* cal 1 ramp and their gate leakage is alike in A and B.
 
 * ---- resets ----
-* RX: X (Cp about 0.3 pF) to 10 uV needs only R < 100 kOhm.
+* RX: X (Cp about 0.3 pF) to 10 uV needs only R < 100 kOhm. X is reset in every phase, so
+* its leakage is common to every ramp.
 XMRX1 X   RX RXM  AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMRX2 RXM RX AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* RA, RB: with SA/SB they reset the 3.8 pF sensor side (tau about 50 ns at ss/-20 C).
-XMRA1 NA  RA RAM  AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMRA2 RAM RA AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMRB1 NB  RB RBM  AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMRB2 RBM RB AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* RC: Cc (2 pF) to 10 uV within 1 us, tau about 20 ns at ss/-20 C.
+* RA, RB: with SA/SB they reset the 3.8 pF sensor side (tau about 50 ns at ss/-20 C). While
+* open, the lower middle node is kept at Vr by an NMOS driven from a local inverter. A PMOS
+* keeper with its gate on RA sees only 0.4 V of Vsg: at ss, -20 C it left the node below 0 V
+* for tens of us, and the transient stalled or lost repeatability there.
+XMRA1 NA   RA RAM1 AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRA2 RAM1 RA RAM  AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRA3 RAM  RA AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRAK RAM  RAN VR  AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRAI1 RAN RA AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRAI2 RAN RA AVDD AVDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMRB1 NB   RB RBM1 AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRB2 RBM1 RB RBM  AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRB3 RBM  RB AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRBK RBM  RBN VR  AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRBI1 RBN RB AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRBI2 RBN RB AVDD AVDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+* RC: Cc (2 pF) to 10 uV within 1 us, tau about 20 ns at ss/-20 C. Open only in calibration,
+* where it is alike in the A and B ramps.
 XMRC1 NC  RC RCM  AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMRC2 RCM RC AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* ---- path switches X - NA, X - NB (carry the 40 nA ramp only) ----
-* the unselected one has the full ramp across it: NMOS stack; the PMOS (gate at AVDD when
-* open) leaks about 1 pA, one unit of the same W and L.
-XMPAN1 X   PA  PAM AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMPAN2 PAM PA  NA  AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* ---- path switches X - NA, X - NB ----
+* carry the 40 nA ramp; the lag of PA against PB is seen by cal 1 but for the sensor's
+* excess over Cc and the nodes (about 0.2 pF at x = 0), so they stay small. The PMOS (gate at AVDD when open)
+* leaks about 5 pA from its well.
+XMPAN1 X   PA  PAM AVSS sg13_lv_nmos w=0.45u l=0.13u ng=1
+XMPAN2 PAM PA  NA  AVSS sg13_lv_nmos w=0.45u l=0.13u ng=1
 XMPAP  X   PAN NA  AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMPBN1 X   PB  PBM AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMPBN2 PBM PB  NB  AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPBN1 X   PB  PBM AVSS sg13_lv_nmos w=0.45u l=0.13u ng=1
+XMPBN2 PBM PB  NB  AVSS sg13_lv_nmos w=0.45u l=0.13u ng=1
 XMPBP  X   PBN NB  AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * ---- sensor switches NA - PADA, NB - PADB, at the pad ends ----
-* open in a calibration phase with the ramp on NA and the pad at 0 V: NMOS stack. Only
-* the pad-side unit and the PMOS touch the pad: two 0.3 um drains, about 1 fF with their
-* overlaps and 1.6 fF drawn with the pad wire, under the 5 fF allowed on the pad side.
-XMSAN1 PADA SA  SAM AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMSAN2 SAM  SA  NA  AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* Closed only in their own path's conversion and reset; open in calibration, when NA and NB
+* both ramp, so their leakage is alike in the cal 1 A and B ramps and no stack is needed.
+* One 0.9 um NMOS: about 13 kOhm at 0.4 V at ss, -20 C, 1.1 fF on the pad with the PMOS.
+XMSAN  PADA SA  NA   AVSS sg13_lv_nmos w=0.9u l=0.13u ng=1
 XMSAP  PADA SAN NA  AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMSBN1 PADB SB  SBM AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMSBN2 SBM  SB  NB  AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMSBN  PADB SB  NB   AVSS sg13_lv_nmos w=0.9u l=0.13u ng=1
 XMSBP  PADB SBN NB  AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * ---- calibration switches NA - NC, NB - NC ----
-* carry the 40 nA calibration ramp; open with 0.4 V across in every conversion: stack.
-XMCAN1 NA  CA  CAM AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMCAN2 CAM CA  NC  AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* Both closed in every cal 1 ramp, so NA, NC and NB ramp together and neither leaks. In a
+* conversion the idle path's switch is closed and the selected one is open against NC at Vr.
+XMCAN1 NA  CA  CAM AVSS sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMCAN2 CAM CA  NC  AVSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 XMCAP  NA  CAN NC  AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMCBN1 NB  CB  CBM AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMCBN2 CBM CB  NC  AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMCBN1 NB  CB  CBM AVSS sg13_lv_nmos w=1.0u l=0.13u ng=1
+XMCBN2 CBM CB  NC  AVSS sg13_lv_nmos w=1.0u l=0.13u ng=1
 XMCBP  NB  CBN NC  AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* ---- hold of Cc at Vr ----
+* HC = NOR(RC, CA.CB): NC is idle in every conversion, when exactly one of CA, CB is closed,
+* so the idle path's node sits on NC at Vr too. An NMOS with its gate at AVDD passes 0.4 V;
+* the hold settles NC within the first 1 us reset and then holds it against leakage.
+XMHCN1 NC  HC  HCM AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMHCN2 HCM HC  VR  AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* AOI21 from AVDD
+XMHCD1 HC  RC  AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMHCD2 HC  CA  HCD  AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMHCD3 HCD CB  AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMHCU1 HCU RC  AVDD AVDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMHCU2 HC  CA  HCU  AVDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMHCU3 HC  CB  HCU  AVDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * ---- local inverters for the PMOS gates, from AVDD (minimum devices: they drive about
 * 1 fF each) ----

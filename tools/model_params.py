@@ -243,7 +243,8 @@ def extract(core, comparator_pts, bench, vr):
                 [r["slope"] for r, _ in chosen], vr)
             checks += [(r, c, key) for r, c in chosen]
 
-    # Cc is what cal 1 adds to cal 2, alike on both paths.
+    # Cc is what cal 1 adds to cal 2, alike on both paths: Cc with NC, and the other path's
+    # node, which cal 1 joins through CA and CB.
     # Cp is I over the slope below the crossing, less the known capacitance. Where a switch's
     # resistance lets X run ahead of the capacitor behind it (SA and CA at slow_cold, 5 mV at
     # the crossing), that slope is steep and Cp comes out small or even negative; Q takes up

@@ -14,8 +14,35 @@ module fincat_ctrl_bench;
     localparam real WINDOW_HIGH = 3.25;
     localparam real T0_STEP    = 0.002;     // T0 / tA either side of the limit
 
-    localparam logic [9:0] ALL_RESET = 10'b11_1100_1100;  // RX RA RB RC SA SB
     localparam int US = 100;                // clock cycles in 1 us
+
+    // SWITCH SEQUENCE
+    localparam logic [9:0] RX = 10'b1 << 9, RA = 10'b1 << 8, RB = 10'b1 << 7, RC = 10'b1 << 6,
+                           PA = 10'b1 << 5, PB = 10'b1 << 4, SA = 10'b1 << 3, SB = 10'b1 << 2,
+                           CA = 10'b1 << 1, CB = 10'b1 << 0;
+    localparam logic [9:0] ALL_RESET = RX | RA | RB | RC | SA | SB;
+
+    // The switches of a ramp, and of its reset (pre), where last marks the reset's last clock.
+    // Cal 1 closes both calibration switches, so NA, NC and NB ramp together; cal 2 holds the
+    // idle path and Cc reset; a conversion rests the idle path on Cc (held at Vr) through its
+    // calibration switch, with its reset and sensor switch open. A calibration reset opens the
+    // sensor switches one clock before the ramp.
+    function automatic logic [9:0] sequence_sw(input int phase, input logic b, input logic pre,
+                                               input logic last);
+        logic [9:0] ramp, reset, sensors;
+        sensors = last ? 10'b0 : SA | SB;
+        if (phase == u_ctrl.P_CAL1) begin
+            ramp  = (b ? PB : PA) | CA | CB;
+            reset = RX | RA | RB | RC | sensors;
+        end else if (phase == u_ctrl.P_CAL2) begin
+            ramp  = b ? PB | RA | RC : PA | RB | RC;
+            reset = RX | (b ? RB : RA) | sensors;
+        end else begin
+            ramp  = b ? PB | SB | CA : PA | SA | CB;
+            reset = RX | (b ? RB : RA);
+        end
+        return pre ? ramp | reset : ramp;
+    endfunction
 
     // DEVICE AND MODEL
     logic       clk = 1'b0, rst_n = 1'b0, en = 1'b0;
@@ -76,7 +103,7 @@ module fincat_ctrl_bench;
     string       case_note  = "";
     string       case_info  = "";
     string       missed [$];
-    logic [3:0]  monitor_hit = '0;  // each monitor counts once a case
+    logic [4:0]  monitor_hit = '0;  // each monitor counts once a case
 
     task automatic check(input logic ok, input string what);
         if (ok !== 1'b1) begin
@@ -187,7 +214,8 @@ module fincat_ctrl_bench;
 
     // MONITORS
     // ERR falls only while CAL_DONE is high; OVR always belongs to CODE; EN low holds every
-    // node reset; VALID never comes with ERR or without CAL_DONE.
+    // node reset; VALID never comes with ERR or without CAL_DONE; every reset and ramp has the
+    // switches of the sequence.
     task automatic check_monitor(input int index, input logic ok, input string what);
         if (ok !== 1'b1 && !monitor_hit[index]) begin
             monitor_hit[index] = 1'b1;
@@ -211,6 +239,17 @@ module fincat_ctrl_bench;
             if (en_low > 3)
                 check_monitor(3, sw == ALL_RESET && !en_a && !cal_done && !valid,
                               "not held reset while EN is low");
+            if (u_ctrl.state == u_ctrl.S_PRE || u_ctrl.state == u_ctrl.S_RAMP)
+                check_monitor(4, sw == sequence_sw(u_ctrl.phase, u_ctrl.path_b,
+                                                   u_ctrl.state == u_ctrl.S_PRE,
+                                                   u_ctrl.timer == u_ctrl.RESET_CYCLES - 1),
+                              $sformatf("switches %b in the %s of %s %s", sw,
+                                        u_ctrl.state == u_ctrl.S_PRE ? "reset" : "ramp",
+                                        u_ctrl.phase == u_ctrl.P_CAL1 ? "cal 1" :
+                                        u_ctrl.phase == u_ctrl.P_CAL2 ? "cal 2" : "conversion",
+                                        u_ctrl.path_b ? "B" : "A"));
+            else
+                check_monitor(4, sw == ALL_RESET, $sformatf("switches %b before the sequence", sw));
             if (at_reset(u_ctrl.P_CAL1, 1'b0, 1'b0, 0)) cal_starts++;
         end
         err_seen = err;
@@ -327,13 +366,12 @@ module fincat_ctrl_bench;
         window = 0.0;
         expect_no_code(2 * TIMEOUT + 2 * NEXT_CODE);
         ratio = window;
-        check(bridge || ratio < WINDOW_LOW || ratio > WINDOW_HIGH, "window ratio inside");
+        check(ratio < WINDOW_LOW || ratio > WINDOW_HIGH, "window ratio inside");
         `UNTIL(in_reset(20), 2 * TIMEOUT, ok)
         set_x(0.0);
         u_afe.bridged = 1'b0;
         expect_code(2 * NEXT_CODE);
-        if (bridge) case_info = {"no code (time-outs), then ", case_info};
-        else        case_info = $sformatf("no code (window ratio %.2f), then %s", ratio, case_info);
+        case_info = $sformatf("no code (window ratio %.2f), then %s", ratio, case_info);
         end_case();
     endtask
 
@@ -386,8 +424,8 @@ module fincat_ctrl_bench;
         rst_n = 1'b1;
         cycles(10);
 
-        // calibration and conversions, the sensor stepped at each VALID while both paths
-        // are held reset
+        // calibration and conversions, the sensor stepped at each VALID: path A is held reset
+        // then, and PADB is open until path B's own reset
         begin_case("calibrate");
         set_x(-0.7);
         en = 1'b1;

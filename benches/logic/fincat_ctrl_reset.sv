@@ -25,10 +25,11 @@ module fincat_ctrl_reset;
                 if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
 
     // CMP rises a fixed time after each ramp starts: cal 1 2 us, cal 2 0.1 us, conversion 2.4 us,
-    // enough for whole calibrations and codes inside the window.
+    // enough for whole calibrations and codes inside the window. A conversion ramp has its
+    // sensor switch closed (SA or SB), a cal 1 ramp both calibration switches (CA and CB).
     function automatic int ramp_ns(input logic [9:0] pattern);
-        if (pattern[1] || pattern[0]) return 2000;
         if (pattern[3] || pattern[2]) return 2400;
+        if (pattern[1] && pattern[0]) return 2000;
         return 100;
     endfunction
 

@@ -37,13 +37,15 @@ SW[9:0] and EN_A run between the controller and the core and are not pins of the
 
 After EN rises, the controller holds every node of the core in reset for 32 us while the
 bias and the ramp current settle, with both pads held at 0 V. It then calibrates and converts
-until EN falls. Each ramp follows 1 us of reset of its path, and the other path is held in
-reset with its sensor switch closed.
+until EN falls. Each ramp follows 1 us of reset of its path. In a conversion the other path
+rests on the calibration capacitor, which the core holds at VR, and its sensor floats at the
+end of its own ramp until its own reset; in cal 1 both paths' nodes ramp together and PA or
+PB selects the path.
 
 | step | what is measured | duration at tt, resets included |
 |---|---|---|
 | settle | nothing, every node reset | 32 us |
-| cal 1, twice | Cc through path A, then path B: delta = mean(tA - tB) | 4 x 21.8 us |
+| cal 1, twice | Cc with both path nodes through PA, then through PB: delta = mean(tA - tB) | 4 x 21.8 us |
 | cal 2 | both sensor switches open: T0 = t0a + t0b | 2 x 1.6 us |
 | conversion | sensor A, then sensor B: t1, t2, then the divide (29 clocks) | 53.1 us at x = +0.5 |
 

@@ -51,6 +51,77 @@ W = 0.3 um, L = 0.13 um units in series: about 0.11 nA a switch at fast_hot.
 **Block bench: the cal 1 ramp had not crossed at slow_hot.** Cc at its wcs corner is
 2.19 pF; the transient ended at 26 us. Fix: 32 us.
 
+**The offset failed in mismatch at slow_cold, slow_hot and fast_hot.** With the offset row's
+10 fixed-seed samples run at every corner, 12 of 30 samples at slow_cold, slow_hot and
+fast_hot lay outside 0.1 % FS (codes -4 to +4; `signoff sim signoff/fincat.toml sweep
+--corner slow_cold,slow_hot,fast_hot --samples 10`, cells extracted, before the mend). A new
+block bench, benches/switch_paths.sp, runs one copy of the switch matrix through conversion
+A, conversion B, cal 1 A and cal 1 B on a 40 nA bench ramp at x = 0 and prints what cal 1
+leaves of the paths' difference (resid_ns), the lag of each capacitor behind X at the
+crossing (the R C term) and the on-resistance of the conversion paths. On the old extracted
+matrix, 10 samples a corner:
+
+| corner | sigma of resid | largest | lag of the sensor behind X | share of resid from lags |
+|---|---|---|---|---|
+| tt | 3.1 ns | 0.012 % FS | 77 to 90 ns | most |
+| slow_cold | 43 ns | 0.147 % FS | 290 to 410 ns | all (sigma 51 ns) |
+| slow_hot | 20 ns | 0.072 % FS | 210 to 270 ns | all |
+| fast_hot | 56 ns | 0.215 % FS | 44 to 48 ns | 1.3 ns |
+
+- At slow_cold the transmission gates are an NMOS near threshold at 0.4 V: the PA + SA path
+  measured 300 to 400 ns of lag on the 2.5 pF side, with a two-unit 0.3 um gate at about
+  67 kOhm. A threshold mismatch of 20 mV moves that by tens of percent, and cal 1 runs
+  through CA, not SA. This answers R5-4: one code (26 ns) moves when SA and SB differ by
+  about 10 kOhm, about 15 % of the old SA, so the old switch did move codes.
+- At fast_hot the lags are equal and the residual is leakage. An open stack of two 0.3 um
+  units with 0 V on its far side leaks 83 pA on average over the ramp, 22 pA apart between
+  samples (20 schematic draws). Cal 1 A had SA, RC and CB open against its ramp, conversion
+  A had CA. CA's leakage slowed conversion A and cal 1 B alike, so it entered the residual
+  twice; by the weights of the two ramp times, CA and CB gave about 82 % of its variance and
+  SA and SB 15 %.
+
+Fix: every switch that is open against a ramp has Vr or the same ramp on its far side.
+- In a conversion the idle path closes its calibration switch, so it rests on Cc, and the
+  matrix holds Cc at Vr (HC, an AOI21 of RC, CA and CB, with an NMOS stack to VR). An open
+  stack with Vr on its far side leaks only until the ramp has passed about 50 mV: 10 pA on
+  average, 3.6 pA apart.
+- In cal 1 both calibration switches close, so NA, NC and NB ramp together and the A and B
+  ramps have the same open switches. Their leakage and the sensor switches' cancel in delta.
+- RA and RB are three-unit stacks whose lower middle node is kept at Vr.
+- SA and SB, never open against a ramp that cal 1 does not see, became single NMOS of 0.9 um;
+  CA and CB stacks of 1.0 um units, PA and PB of 0.45 um.
+This changes DR-3's fix: the idle sensor floats at the end of its own ramp and is reset for
+1 us before its next ramp; the row sensor_reset (3.8 pF from 0.4 V) holds it, 4 uV at worst.
+It also changes what cal 1 sees (R7-1): a difference between the NA and NB nodes now reaches
+the conversions uncalibrated, so the rows path_node_match and path_charge_match hold the
+drawn cell's symmetry.
+
+**A closed NMOS leaks through its gate.** The first mend, with SA and SB stacks of two 1.2 um
+units, left 13.9 ns of residual at fast_hot (30 schematic samples). Runs with every device
+group's mismatch removed but one (mm_ok = 0) gave 15 ns for SA and SB alone, 3 to 5 ns for
+the others. Cause: at 1.32 V and 85 C a closed lv NMOS passes about 0.8 nA a square um of gate
+into its channel, 9 to 13 % apart between draws, and SA is closed in the conversions only.
+Fix: SA is one device, which gives four times less resistance for the same gate area; its
+width sets the trade between slow_cold (R C) and fast_hot (gate current). At 0.9 um the
+schematic gives a residual of sigma 6.2 ns at slow_cold and 13 ns at fast_hot, at 0.6 um
+11.7 and 10.1 ns (30 samples each). PA's width did not matter at slow_cold (1.0 um: 6.6 ns
+against 6.7).
+
+**Idle nodes held through their own switches cost leakage.** The first mend held NA and NB at
+Vr through two more switches, each one more open device against the ramp. Letting the idle
+path rest on Cc through its calibration switch removed them and their decoders, with the
+same residual.
+
+**A PMOS keeper floated below ground at slow_cold, and the sweep stalled.** With the middle
+node of RA and RB kept by a PMOS (gate on RA, source VR), 4 of 10 schematic sweeps at
+slow_cold stopped with 'timestep too small' 6 ns after a crossing, and the extracted ones
+were not repeatable: one sample's cal 1 ramps differed by 6 half periods between the two
+pairs, and tmax of 20 ns or reltol of 1e-5 moved its counts by up to 8. The keeper sees only
+0.4 V of Vsg: the release kicked its node to -0.17 V, where it stayed for tens of us. More
+Newton iterations (itl4 = 100), maxord = 2 or a smaller abstol did not help; 1 TOhm shunts
+made it fail earlier. Fix: an NMOS keeper driven by a local inverter. The four stalled
+samples then ran to the end, and their two cal 1 pairs agree within 0 to 2 half periods.
+
 ## fincat_comparator
 
 **Input capacitance 81 fF at INP = 0 V** with an 8 um2 input pair, M1 near triode. Fix: pair
