@@ -49,7 +49,7 @@ Plan review
        the end of its own ramp, and its 1 us reset is fast enough from 0.4 V.
      - Sweep: six conversions in a row, each side stepped while its path is reset; switch
        bench: row sensor_reset (3.8 pF from 0.4 V, 1 us of reset).
-     - INL up to 0.046 % FS (fast_hot, 10 samples, extracted); residue 4.0 uV at fast_hot, extracted (limit 10)
+     - INL up to 0.046 % FS (fast_hot, 10 samples, extracted); residue 4.34 uV at fast_hot, extracted (limit 10)
      - yes
    * - DR-4 Calibration noise is frozen into the offset.
      - medium
@@ -269,8 +269,9 @@ Review of the drawn cells
        middle node at Vr; SA, SB single wider NMOS (design notes, fincat_switches).
      - Sweep at the four corners in 10 samples each (offset_mismatch); switch_paths bench,
        row path_residual of fincat_switches.toml.
-     - fast_hot: at most 1 code (0.061 % FS), 0.050 % FS before rounding, 10 samples, extracted (earlier keeper)
-     - see signoff/pending
+     - at most 1 code (0.061 % FS) in 40 samples, 0.037 % FS before rounding (0.12 % FS
+       uncalibrated); path_residual at most 0.051 % FS (fast_hot)
+     - yes
 
 Review of the switch-matrix change
 ----------------------------------
@@ -293,7 +294,7 @@ Review of the switch-matrix change
        X with NA against NB, at most 0.4 fF) and path_charge_match (charge released at the
        A and B release, at most 0.2 fC), each about 5 ns or less.
      - switches bench at the four corners, extracted.
-     - 0.002 fF (extracted, earlier drawing of the same cell)
+     - 0.0017 fF, 0.0023 fC (extracted)
      - yes
    * - R7-2 The fast_hot residual of the switch matrix (sigma about 11 ns) is over the plan's
        0.02 % FS line for switch mismatch; the gate current of SA and SB is its main term.
@@ -302,7 +303,7 @@ Review of the switch-matrix change
        sample at every corner); SA's width trades slow_cold R C against fast_hot gate
        current (design notes).
      - switch_paths bench, 10 samples at the four corners, extracted.
-     - sigma 13 ns, at most 0.095 % FS at fast_hot (30 samples, schematic)
+     - at most 0.051 % FS at fast_hot (40 samples, extracted); sigma 13 ns at fast_hot (30 samples, schematic)
      - yes, budget line exceeded
    * - R7-3 Documents described the old sequence; the PMOS keeper left its node below 0 V at
        slow_cold.

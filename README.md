@@ -45,12 +45,15 @@ and the comparator simulated from their extracted layout (capacitance only), fin
 the core's wiring as schematic with estimated wire loads, the controller's RTL acting in the
 run. Verdict: SIGNOFF PASS, with signoff/pending empty; the three drawn blocks' configurations
 also end in SIGNOFF PASS. The sweep runs at the four corners and in 10 fixed-seed mismatch
-samples at tt; figures are the worst over them.
+samples at each corner; figures are the worst over them. The offset rows and the switch
+matrix's rows below come from `signoff sim signoff/fincat.toml sweep --samples 10` at the four
+corners and `signoff run signoff/fincat_switches.toml` on the mended switch matrix; the other
+rows are from the CI run before that change and were not rerun here.
 
 | row | figure | limit | corners | source | status |
 |---|---|---|---|---|---|
 | offset | 0 % FS; before rounding 0.0063 % FS (tt), 0 elsewhere | <= 0.1 | all four | extracted | met |
-| offset_mismatch | 0 % FS in all 10 samples; before rounding up to 0.024 % FS, uncalibrated up to 0.025 % FS | <= 0.1 | tt, 10 samples | extracted | met |
+| offset_mismatch | at most 1 code, 0.061 % FS, in 40 samples; before rounding up to 0.037 % FS, uncalibrated up to 0.117 % FS | <= 0.1 | all four, 10 samples each | extracted | met |
 | inl | 0 % FS at the corners | <= 0.15 | all four | extracted | met |
 | conversion_time | 61.27 us (slow_hot); 53.13 us at tt | <= 75 | all four | extracted | met |
 | first_code | 206.77 us (slow_hot); 175.95 us at tt | <= 300 | all four | extracted | met |
@@ -65,7 +68,7 @@ samples at tt; figures are the worst over them.
 | offset_stretch (stretch) | 0 % FS | <= 0.05 | tt, 10 samples | extracted | met |
 | model_inl_stretch (stretch) | 0.0207 % FS (tt), 129 points before rounding | <= 0.05 | all four | model | met |
 | cal_noise (own, stretch) | 0.0190 % FS rms (tt), 0.0172 (slow_hot) | printed | tt, slow_hot | extracted, estimate from .noise | printed |
-| goal offset before rounding + 3 cal_noise | 0.024 + 3 x 0.0190 = 0.081 % FS | <= 0.1 | - | extracted | met |
+| goal offset before rounding + 3 cal_noise | 0.037 + 3 x 0.0190 = 0.094 % FS (cal_noise from the earlier CI run) | <= 0.1 | - | extracted | met |
 | clock_edge (own) | 0 half periods at slow_cold | 0 | slow_cold | extracted | met |
 | ramp_current (own) | 35.05 nA (slow_hot); 40.59 at tt | >= 28.5 | all four | extracted, model bench | met |
 | comparator_delay (own) | 460.8 ns (slow_hot) at 10 mV/us; 414.9 at tt | <= 500 | all four | extracted, model bench | met |
@@ -75,7 +78,7 @@ The drawn blocks, each from `signoff run signoff/fincat_BLOCK.toml` (extracted, 
 | block | size (um) | DRC, LVS | own row | worst figure | limit |
 |---|---|---|---|---|---|
 | fincat_mirror | 27.2 x 15.2 | 0 errors, match | mirror_settle: ramp current within 0.01 % after EN_A | 14.6 us (fast_hot) | 30 us |
-| fincat_switches | 44.8 x 55.6 | 0 errors, match | sensor_reset: 3.8 pF sensor side after 1 us of reset | 1.00 uV (fast_hot) | 10 uV |
+| fincat_switches | 60.8 x 55.6 | 0 errors, match | sensor_reset: 3.8 pF sensor side from 0.4 V after 1 us of reset; path_residual: what cal 1 leaves of the paths' difference at x = 0, 10 samples a corner; path_node_match, path_charge_match | 4.34 uV; 0.0514 % FS; 0.0017 fF; 0.0023 fC (fast_hot, tt) | 10 uV; 0.1 % FS; 0.4 fF; 0.2 fC |
 | fincat_comparator | 30.2 x 23.6 | 0 errors, match | td_spread: delay at 10 mV/us less that at 130 mV/us | 294 ns (slow_hot) | 400 ns |
 
 Four planted faults are caught: in fincat_comparator.toml the Miller capacitor drawn twice its

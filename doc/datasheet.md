@@ -110,9 +110,10 @@ Bench sensor: Ca, Cb = 2 pF (1 +- x), each behind 1 kOhm with 0.5 pF of pad to A
 | frozen calibration noise (% FS rms, estimate) | 0.0190 | | 0.0172 | | | extracted |
 | analog supply current (uA) | 3.50 | | | | 8 | extracted |
 
-In 10 mismatch samples at tt the offset is 0 in every sample, 0.024 % FS at most before
-rounding and 0.025 % FS uncalibrated, and the 5-point INL is 0.046 % FS at most. The offset
-before rounding plus three times the frozen calibration noise is 0.081 % FS (limit 0.1).
+In 10 mismatch samples at each of the four corners the offset is at most one code
+(0.061 % FS), 0.037 % FS at most before rounding and 0.117 % FS uncalibrated, and the 5-point
+INL is 0.046 % FS at most (sweep, extracted cells, after the switch matrix was mended). The offset
+before rounding plus three times the frozen calibration noise is 0.094 % FS (limit 0.1).
 
 The full scale is 0.6 % short of ideal: the comparator's delay is longer on the slow sensor
 ramps (415 ns at 10 mV/us) than on the fast cal 2 ramps (73 ns at 1 V/us, tt), and T0 takes
