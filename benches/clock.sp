@@ -57,8 +57,9 @@ Xboard avdd dvdd an9 an8 an7 an6 an5 an4 an3 an2 an1 an0 ena_an
 .control
 set num_threads=1
 save v(clk_buf)
-* Enable at 1 us and 4 us of settle; the first cal 1 B crosses at 49 us (tt) and 54 us
-* (slow_cold), so the run ends 2 us after it at slow_cold.
+* Enable at 1 us and 4 us of settle; the warm-up ramp crosses first, and cal 1 A, the first
+* stored crossing, at 49 us (tt) and 54 us (slow_cold), so the run ends 2 us after it at
+* slow_cold.
 tran 10n 56u 0 50n uic
 rusage time totalcputime tranpoints
 .endc

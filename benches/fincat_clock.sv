@@ -101,6 +101,7 @@ module fincat_clock (
     end
 
     // CROSSING LOG
+    // Every crossing that the counter times, the warm-up ramp's too, which is not stored.
     always @(posedge clk_xs)
         if (u_xs.state == RAMP && (u_xs.cmp_seen || u_xs.timeout))
             $display("fincat_clock: ramp copy=xs t_ns=%0d phase=%0d path=%s hp=%0d timeout=%0b",

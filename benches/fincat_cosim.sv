@@ -92,8 +92,9 @@ module fincat_cosim #(
                 end
             end
         endcase
-        // each crossing as the controller stores it, in half periods (cal 1, cal 2, conversion)
-        if (u_ctrl.state == u_ctrl.S_RAMP && (u_ctrl.cmp_seen || u_ctrl.timeout))
+        // each crossing as the controller stores it, in half periods (cal 1, cal 2, conversion);
+        // the warm-up ramp's is not stored
+        if (u_ctrl.state == u_ctrl.S_RAMP && (u_ctrl.cmp_seen || u_ctrl.timeout) && !u_ctrl.warm)
             $display("fincat_bench: ramp t_ns=%0d phase=%0d path=%s hp=%0d timeout=%0b",
                      t_ns, u_ctrl.phase, u_ctrl.path_b ? "B" : "A", u_ctrl.t_cross, u_ctrl.timeout);
     end

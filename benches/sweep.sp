@@ -5,10 +5,12 @@ FINCAT sweep: abort, enable, calibration, six conversions, whole circuit on tran
 .control
 set num_threads=1
 save v(en) i(vavdd) i(vdvdd)
-* tmax 50 ns: the ramps are linear; the comparator's edges set their own steps. uic: the
-* circuit starts from 0 V everywhere; the logic resets every node in the first clock edges
-* (an operating point with every switch open leaves the switch matrix's nodes floating).
-tran 10n 900u 0 50n uic
+* tmax 20 ns: the logic can't step back, so where ngspice rejects a step after the logic has
+* run ahead to its end, the switch edges of that step land late (a 'rewind'). At 50 ns one
+* such step put the sensor switches' opening after a cal 1 ramp's start, 35 ns off its count.
+* uic: the circuit starts from 0 V everywhere; the logic resets every node in the first clock
+* edges (an operating point with every switch open leaves the switch matrix's nodes floating).
+tran 10n 900u 0 20n uic
 * mean AVDD current from the second enable to the last code (the bench drops EN there)
 meas tran t_en2 when v(en)=0.6 rise=2
 meas tran t_last when v(en)=0.6 fall=2

@@ -54,6 +54,7 @@ module fincat_ctrl #(
     phase_t          phase;
     reg              path_b;     // 0: path A, 1: path B
     reg              pair;       // cal 1: first or second A/B pair
+    reg              warm;       // the warm-up ramp before cal 1, whose crossing is not stored
     reg [3:0]        count_low;  // settle and reset cycles, full periods of a ramp
     reg [CW-5:0]     count_high;
     wire [CW-1:0]    count = {count_high, count_low};
@@ -96,7 +97,7 @@ module fincat_ctrl #(
     wire ramp_start = in_pre && count == CW'(RESET_CYCLES - 1);
     wire ramp_end   = run && state == S_RAMP && (cmp_seen || timeout);
     wire cal_lost   = ramp_end && timeout && phase != P_CONV;
-    wire stored     = ramp_end && !cal_lost;
+    wire stored     = ramp_end && !cal_lost && !warm;
     wire seq_event  = run ? state == S_IDLE || settle_end || check_cal || sensors_off ||
                             ramp_start || ramp_end || div_start ||
                             (dstate == D_LOAD && cal_done)
@@ -236,10 +237,10 @@ module fincat_ctrl #(
 
     reg in_window;  // the plausibility window of the conversion in the divider
 
-    // A failed calibration flags ERR and starts again at the reset before cal 1 A.
+    // A failed calibration flags ERR and starts again at the reset before the warm-up ramp.
     task automatic restart_cal;
         err <= 1'b1;
-        state <= S_PRE; phase <= P_CAL1; path_b <= 1'b0; pair <= 1'b0;
+        state <= S_PRE; phase <= P_CAL1; path_b <= 1'b0; pair <= 1'b0; warm <= 1'b1;
         sw <= pattern(P_CAL1, 1'b0, 1'b1);
     endtask
 
@@ -247,7 +248,7 @@ module fincat_ctrl #(
     // open, EN_A low.
     always_ff @(posedge clk_seq or negedge rst_ok) begin
         if (!rst_ok) begin
-            state <= S_IDLE; phase <= P_CAL1; path_b <= 1'b0; pair <= 1'b0;
+            state <= S_IDLE; phase <= P_CAL1; path_b <= 1'b0; pair <= 1'b0; warm <= 1'b0;
             sw <= ALL_RESET; en_a <= 1'b0; cal_done <= 1'b0; err <= 1'b0;
             div_start <= 1'b0; conv_err <= 1'b0;
         end else if (!run) begin
@@ -262,7 +263,7 @@ module fincat_ctrl #(
                     phase <= P_CAL1; path_b <= 1'b0; pair <= 1'b0;
                 end
                 S_SETTLE: if (settle_end) begin
-                    sw <= pattern(phase, path_b, 1'b1); state <= S_PRE;
+                    sw <= pattern(phase, path_b, 1'b1); state <= S_PRE; warm <= 1'b1;
                 end
                 S_PRE: begin
                     // calibration limits, one clock into the first reset after cal 2, where
@@ -290,7 +291,13 @@ module fincat_ctrl #(
                 end
                 S_RAMP: begin
                     if (cal_lost) restart_cal();
-                    else if (ramp_end) begin
+                    else if (ramp_end && warm) begin
+                        // A warm-up ramp on cal 1 A's pattern, not stored, comes first, so
+                        // that every cal 1 ramp follows a crossing 1 us earlier, as every
+                        // conversion does. The first ramp after a long reset runs short.
+                        state <= S_PRE; warm <= 1'b0;
+                        sw <= pattern(P_CAL1, 1'b0, 1'b1);
+                    end else if (ramp_end) begin
                         if (timeout) begin err <= 1'b1; conv_err <= 1'b1; end
                         if (phase == P_CONV && path_b && !conv_err && !timeout) div_start <= 1'b1;
                         state <= S_PRE;

@@ -186,16 +186,23 @@ module fincat_ctrl_bench;
         if (got) check_code();
     endtask
 
-    // the controller's sequence, for choosing the moment of a fault
+    // the controller's sequence, for choosing the moment of a fault; the warm-up ramp before
+    // cal 1 has cal 1 A's phase and path
     function automatic logic at_ramp(input int phase, input logic b, input logic pair);
         return u_ctrl.state == u_ctrl.S_RAMP && u_ctrl.phase == phase && u_ctrl.path_b == b &&
-               (phase != u_ctrl.P_CAL1 || u_ctrl.pair == pair);
+               (phase != u_ctrl.P_CAL1 || u_ctrl.pair == pair) && !u_ctrl.warm;
     endfunction
 
     function automatic logic at_reset(input int phase, input logic b, input logic pair,
                                       input int t);
         return u_ctrl.state == u_ctrl.S_PRE && u_ctrl.phase == phase && u_ctrl.path_b == b &&
-               (phase != u_ctrl.P_CAL1 || u_ctrl.pair == pair) && u_ctrl.count == t;
+               (phase != u_ctrl.P_CAL1 || u_ctrl.pair == pair) && u_ctrl.count == t &&
+               !u_ctrl.warm;
+    endfunction
+
+    function automatic logic at_warm_up(input logic ramp, input int t);
+        return u_ctrl.warm && (ramp ? u_ctrl.state == u_ctrl.S_RAMP
+                                    : u_ctrl.state == u_ctrl.S_PRE && u_ctrl.count == t);
     endfunction
 
     function automatic logic in_reset(input int t);
@@ -241,7 +248,7 @@ module fincat_ctrl_bench;
     end
 
     logic err_seen = 1'b0;
-    int   cal_starts = 0;    // reset before cal 1 A of the first pair: each calibration attempt
+    int   cal_starts = 0;    // reset before the warm-up ramp: each calibration attempt
     int   en_low = 0;        // cycles since EN fell
     real  window = 0.0;      // (t1 + t2 - T0) / (tA - t0a) of the last conversion divided
     always @(negedge clk) begin
@@ -267,7 +274,7 @@ module fincat_ctrl_bench;
                                         u_ctrl.path_b ? "B" : "A"));
             else
                 check_monitor(4, sw == ALL_RESET, $sformatf("switches %b before the sequence", sw));
-            if (at_reset(u_ctrl.P_CAL1, 1'b0, 1'b0, 0)) cal_starts++;
+            if (at_warm_up(1'b0, 0)) cal_starts++;
             if (want_count >= 0)
                 check_monitor(5, (want_b ? u_ctrl.t2 : u_ctrl.t1) == want_count,
                               $sformatf("stored %s crossing %0d, CMP rose at %0d half periods",
@@ -507,6 +514,18 @@ module fincat_ctrl_bench;
             enable_and_convert(0.25);
             end_case();
         end
+        begin
+            begin_case("abort in the warm-up ramp");
+            disable_all();
+            set_x(0.25);
+            en = 1'b1;
+            `UNTIL(at_warm_up(1'b1, 0), FIRST_CODE, ok)
+            check(ok, "no warm-up ramp");
+            cycles(2 * US);
+            disable_all();
+            enable_and_convert(0.25);
+            end_case();
+        end
         abort_case("cal 1 A, first pair", u_ctrl.P_CAL1, 1'b0, 1'b0);
         abort_case("cal 1 B, first pair", u_ctrl.P_CAL1, 1'b1, 1'b0);
         abort_case("cal 1 A, second pair", u_ctrl.P_CAL1, 1'b0, 1'b1);
@@ -571,6 +590,24 @@ module fincat_ctrl_bench;
         expect_recovery();
         end_case();
 
+        begin
+            begin_case("cmp high at start of the warm-up ramp");
+            disable_all();
+            set_x(-0.25);
+            en = 1'b1;
+            `UNTIL(at_warm_up(1'b0, 50), FIRST_CODE, ok)
+            check(ok && !err, "warm-up not reached, or err already high");
+            first = cal_starts;
+            stuck(1'b1);
+            cycles(60);
+            check(err, "err low");
+            check(!cal_done, "cal_done high");
+            check(u_ctrl.warm && u_ctrl.state == u_ctrl.S_PRE && cal_starts == first + 1,
+                  "warm-up not restarted");
+            release cmp;
+            expect_recovery();
+            end_case();
+        end
         cal_start_case("cal 1 A, first pair", u_ctrl.P_CAL1, 1'b0, 1'b0);
         cal_start_case("cal 1 B, first pair", u_ctrl.P_CAL1, 1'b1, 1'b0);
         cal_start_case("cal 1 A, second pair", u_ctrl.P_CAL1, 1'b0, 1'b1);

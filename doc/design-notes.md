@@ -37,26 +37,53 @@ clock edge moves no stored count (below).
 found no sixth VALID pulse (10 ns pulses through a bridge with 50 ns steps). Fix: the bench
 drops EN after the last code, and the window ends at EN's second fall.
 
-**The offset from its distribution misses 0.1 % FS at fast_hot.** The goal figure of the
-plan added three cal_noise to the worst of the 40 mismatch samples, which is not a
-distribution. The goals now take |mean| + 3 sqrt(sigma^2 + cal_noise^2) of the signed offset
+**The offset from its distribution missed 0.1 % FS at fast_hot, then at slow_cold.** The goal
+figure of the plan added three cal_noise to the worst of the 40 mismatch samples, which is not
+a distribution. The goals now take |mean| + 3 sqrt(sigma^2 + cal_noise^2) of the signed offset
 before rounding over the 10 samples of each corner, with cal_noise the larger of its two
-corners (0.0191 % FS rms, tt). In the CI run of the lean controller (sweep, extracted cells):
+corners (0.0191 % FS rms, tt). Each figure below is from `signoff sim signoff/fincat.toml
+sweep` with the cells extracted and CI's 10 samples (seed 1), mean and sigma in % FS:
 
-| corner | mean | sigma | figure | margin to 0.1 |
+| design | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| tt | 0.0138 | 0.0078 | 0.0756 | 24 % |
-| slow_cold | 0.0111 | 0.0180 | 0.0898 | 10 % |
-| slow_hot | 0.0119 | 0.0098 | 0.0763 | 24 % |
-| fast_hot | -0.0013 | 0.0293 | 0.106 | missed |
+| lean controller (CI run) | 0.0138, 0.0078: 0.076 | 0.0111, 0.0180: 0.090 | 0.0119, 0.0098: 0.076 | -0.0013, 0.0293: 0.106 |
+| 1. SA and SB as four 0.3 um units | 0.0193, 0.0068: 0.080 | 0.0151, 0.0268: 0.114 | 0.0177, 0.0148: 0.090 | 0.0136, 0.0184: 0.093 |
+| 2. and a warm-up ramp, sweep at tmax 20 ns | 0.0043, 0.0078: 0.066 | 0.0047, 0.0270: 0.104 | 0.0065, 0.0154: 0.080 | 0.0100, 0.0198: 0.093 |
+| 3. and CA, CB of 2.0 um units (not kept) | | -0.0007, 0.0187: 0.081 | | 0.0124, 0.0285: 0.115 |
 
-The worst sample plus three cal_noise gives 0.0946 % FS beside them. At fast_hot the
-mismatch sigma is the larger term, and most of it is the gate current of SA and SB (R7-2):
-that is the term to cut next, by a sensor switch with less gate area at the price of its
-resistance at slow_cold. At slow_cold both terms are alike; cal_noise falls only with more
-cal 1 pairs, and two more would put the first code past its 300 us at slow_hot (208.7 us
-now, about 50 us a pair). The figure stays in signoff/pending. Ten samples give sigma within
-about 25 %, so the miss is of the size of the estimate's own spread.
+- Attempt 1 cut the gate current's spread at fast_hot (fincat_switches, below). At slow_cold
+  the figure rose, but that is the draw: a second seed (`--seed 2`, 10 samples, slow_cold)
+  gave sigma 0.0302 and mean 0.0201 for the lean controller's matrix (0.127), and 0.0209 and
+  0.0136 for the split one (0.087). Ten samples give sigma within about 25 %.
+- Attempt 2 removed a bias of every corner's mean (the first cal 1 ramp, below) and the
+  rewinds that put a calibration count 35 ns off (Clock deck and co-simulation, below).
+- Attempt 3 was a trial on the netlist, not a layout: in each run's extracted switch matrix
+  the width and diffusion areas of the four CA and CB devices were doubled, and the sweep decks
+  were rerun by ngspice alone. In slow_cold sample 4 the conversions' A - B grew with the
+  sensor (5.7, 8.9 and 11.7 ns at 1.5, 2.5 and 3.5 pF) while cal 1's A - B was -6.8 ns: the
+  lag of Cc behind CA and CB at 0.4 V enters delta but no conversion, so halving their
+  resistance halved that sample's offset. At fast_hot the open CA of conversion A (NC at Vr
+  on its far side) leaks twice as much, and its difference to CB moved one sample to
+  0.072 % FS.
+
+At slow_cold the mismatch sigma is the larger term: the lags of CA and CB behind Cc, which
+cal 1 adds, and of SA and SB behind the sensor, which it cannot see. Wider CA and CB trade it
+against their leakage at fast_hot, so the next cut is a calibration path whose switches into
+Cc carry no current at the crossing, not a size. cal_noise falls only with more cal 1 pairs,
+and two more would put the first code past its 300 us at slow_hot (236.8 us with the warm-up,
+about 50 us a pair). The slow_cold figure stays in signoff/pending.
+
+**The first cal 1 ramp ran short.** At slow_cold, nominal, the first cal 1 A ramp after the
+settle crossed 2 half periods (10 ns) before the other three cal 1 ramps, which agreed to
+0.3 ns; X stood 0.16 mV higher 0.2 us after its start (the sweep deck rerun with v(x) and the
+switch controls written out). With 64 us of settle it did the same, so it is not the ramp
+current's settling. Every other ramp follows a crossing 1 us earlier, while this one follows
+32 us of reset; which block holds that history was not traced. It biased delta by -5 ns a
+pair, the offset at x = 0 by about 0.012 % FS at every corner. Fix: after every settle and
+restart the controller runs one warm-up ramp on cal 1 A's pattern and does not store its
+crossing, so every cal 1 ramp has the history of a conversion. The four cal 1 ramps now agree
+to the half period, the nominal offsets before rounding are 0 to 0.005 % FS, and the first
+code comes 24 us later (236.8 us at slow_hot).
 
 ## fincat_switches
 
@@ -127,6 +154,26 @@ width sets the trade between slow_cold (R C) and fast_hot (gate current). At 0.9
 schematic gives a residual of sigma 6.2 ns at slow_cold and 13 ns at fast_hot, at 0.6 um
 11.7 and 10.1 ns (30 samples each). PA's width did not matter at slow_cold (1.0 um: 6.6 ns
 against 6.7).
+
+**One wide sensor switch drew its deviations once.** At fast_hot the 0.9 um SA still gave most
+of the whole circuit's offset sigma (0.0293 % FS). The kit draws a device's length and width
+deviations (2 nm and 4 nm) once an instance whatever its width, and with SA's mismatch removed
+(mm_ok = 0 on SA and SB alone) cal 1's residual fell from 11.7 to 6.6 ns (switch_paths,
+schematic, 10 samples). Fix: SA and SB are units of 0.3 um in parallel, drawn as one
+multi-finger device whose fingers extract as their own instances. Over 30 schematic samples:
+
+| SA and SB | fast_hot | slow_cold |
+|---|---|---|
+| one 0.9 um | 13.0 ns | 6.2 ns |
+| three 0.3 um | 6.9 ns | 8.9 ns |
+| three 0.4 um | 7.5 ns | 7.8 ns |
+| two 0.45 um | 8.7 ns | 5.8 ns |
+| two 0.6 um | 10.7 ns | 5.0 ns |
+| four 0.3 um | 7.9 ns | 5.5 ns |
+
+Four 0.3 um units (1.2 um) were drawn: extracted, 30 samples, 8.3 ns at fast_hot and 4.5 ns
+at slow_cold, against 9.8 and 5.4 ns for the 0.9 um device. The pad side has two of the five
+diffusion strips, and the matrix grew by one column a side (3,383 to 3,561 um2).
 
 **Idle nodes held through their own switches cost leakage.** The first mend held NA and NB at
 Vr through two more switches, each one more open device against the ramp. Letting the idle
@@ -314,9 +361,21 @@ with breakpoints every 0.5 ns from 100 ns before to 20 ns after each of the 24 s
 crossings (schematic, tt, the sweep deck with one extra PWL source on its own node, and the
 controller as it was before the half-period fix above). That run
 logged 4 rewinds, none at a crossing (all at a code, 1.5 to 9.9 ns), and stored the same 24
-counts and the same 6 codes and CODE_RAW values as the run without breakpoints. A rewind can
-move at most one count by one half period, an error the time-step line of the budgets
-already carries. The sweep prints cosim_rewinds, so a change in their number shows.
+counts and the same 6 codes and CODE_RAW values as the run without breakpoints. The sweep
+prints cosim_rewinds, so a change in their number shows.
+
+**A rewind moved a calibration count by seven half periods.** The conclusion above, at most
+one count by one half period, was wrong. In slow_cold sample 8 of seed 2 (lean controller,
+extracted cells) the second cal 1 A ramp was stored 7 half periods (35 ns) short, and its
+offset read 0.092 % FS. The deck rerun with the switch controls written out showed a rewind of
+17 ns at that ramp's start: the reset released 2 clocks early and the sensor switches opened
+10 ns after it instead of 10 ns before, so their channel charge went into the ramp (X 0.75 mV
+ahead at 0.2 us). The logic can't step back, so a step that ngspice rejects after the logic
+has run ahead can land switch edges off their clock. Fix: the sweep deck's tmax is 20 ns; the
+same sample then logs 4 rewinds instead of 11 and stores every cal 1 ramp within one half
+period of the others, for 58 % more run time. The other long decks keep 50 ns: the model
+deck's counts are held to the model's by model_agreement, and the clock deck's to the
+XSPICE-clocked copy's.
 
 **The clock deck took 21.6 minutes at slow_cold.** The analog clock ran through the whole
 56 us. Fix: the bench logic gates the XSPICE clock into the dac_bridge, so the buffered clock
@@ -325,6 +384,8 @@ Vr until 4 clocks after the store; the buffered copy switches between the two cl
 falling edge, where both are low, and both copies' rising edges are counted and must be equal
 at the end. The deck takes 166 s at slow_cold (163.8 s of analysis against 1,295.8 s) and
 stores the same counts for both copies (A 4715, B 4716 half periods; tt 4208 and 4207).
+With the warm-up ramp the window holds the warm-up and cal 1 A crossings instead (4721 and
+4722 half periods at slow_cold, both copies alike), in 205 s.
 
 **The VR load deck read 2 at x = 0 behind 1 MOhm.** Both x = 0 conversions gave code 2 with
 raw 0. Cause: under uic the VR pin started at 0 V and, behind 1 MOhm and 10 pF, was still
