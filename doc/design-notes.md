@@ -320,8 +320,10 @@ flow bench (routed, cells before fill):
 - small clock buffers: 34,813 um2;
 - no latency balancing, gated synchronisers and held inputs: 33,034 um2.
 
-The 185 flip-flops alone take 9,065 um2 (sg13g2_dfrbpq_1, 49 um2, is the kit's smallest
-flip-flop), and the stored counts, the divider, both codes and the switch lines are all
+The warm-up ramp's flag later made them 186 flip-flops and 33,130 um2 (flow bench: 173 uW over
+a conversion against 165 uW, the clock tree 2.3 uW, the counter 1.4 uW and the rest 3.2 uW
+higher in a ramp). The 185 flip-flops alone take 9,065 um2 (sg13g2_dfrbpq_1, 49 um2, is the
+kit's smallest flip-flop), and the stored counts, the divider, both codes and the switch lines are all
 needed at once. The rest of the final 33,034 um2 is 21,070 um2 of logic, mostly about 20 adders
 and comparators of 15 to 22 bits (the kit has no full-adder cell, so a bit costs about
 35 um2), 1,823 um2 of repair buffers, 631 um2 of clock buffers and 354 um2 of clock gates
