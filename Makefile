@@ -39,12 +39,12 @@ $(COSIM):
 
 layout: $(GDS)
 
-# One Magic run draws every cell; a cell it did not write fails the target.
-$(GDS) &: $(wildcard layout/*.tcl)
+# One Magic run a cell, from layout/CELL.tcl; a cell it did not write fails the target.
+$(GDS): $(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p $(BUILD)/layout
-	rm -f $(GDS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fincat_cells.tcl > $(BUILD)/layout/magic.log 2>&1 < /dev/null || { cat $(BUILD)/layout/magic.log; exit 1; }
-	@for gds in $(GDS); do test -s $$gds || { tail -20 $(BUILD)/layout/magic.log; echo "layout: no $$gds"; exit 1; }; done
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 < /dev/null || { cat $(BUILD)/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -20 $(BUILD)/layout/$*.log; echo "layout: no $@"; exit 1; }
 
 lint: $(RTL)
 	verilator --lint-only -Wall $(RTL)
