@@ -9,7 +9,6 @@ proc switches_y {level} {
         b_n    -3.2
         b_nc   -2.5
         avss   -1.6
-        pad_j  -1.0
         nrow    0.0
         g_r     1.3
         g_p     2.0
@@ -36,10 +35,9 @@ proc switches_column {j} {
     return [expr {1.6 * $j}]
 }
 
-# Eighteen slots a side, the four-finger sensor switch over slot 18 and its pad column in
-# column 19, and a margin of one column
+# Eighteen slots a side and a margin of one column
 proc switches_half {} {
-    return [switches_column 20]
+    return [switches_column 19]
 }
 
 # PRIMITIVES
@@ -100,18 +98,6 @@ proc switches_nfet {name x {w 0.3}} {
         topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
     layout_rect m1 [expr {$x - 0.145}] [expr {$y + 0.40}] [expr {$x + 0.145}] [expr {$y + 0.70}]
     switches_via via1 $x [expr {$y + 0.55}]
-}
-
-# Four 0.3 um fingers centred on x: diffusion strips at x -1.02 to +1.02 um, 0.51 um apart,
-# gates between them, their contacts joined on Metal1 and tapped at the gate at xg.
-proc switches_nfet4 {name x xg} {
-    set y [switches_y nrow]
-    box values [format %.3fum [expr {$x - 1.17}]] [format %.3fum [expr {$y - 0.33}]] \
-        [format %.3fum [expr {$x - 1.17}]] [format %.3fum [expr {$y - 0.33}]]
-    magic::gencell sg13g2::sg13_lv_nmos $name w 0.3 l 0.13 nf 4 \
-        topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
-    layout_rect m1 [expr {$x - 0.91}] [expr {$y + 0.40}] [expr {$x + 0.91}] [expr {$y + 0.70}]
-    switches_via via1 $xg [expr {$y + 0.55}]
 }
 
 proc switches_pfet {name x w} {
@@ -219,9 +205,7 @@ proc switches_path {s p} {
     switches_nfet MR${p}3 $x(15)
     switches_nfet MR${p}2 $x(16)
     switches_nfet MR${p}1 $x(17)
-    set xs [expr {$x(18) + 0.765 * $s}]
-    set xg [expr {$xs - 0.255 * $s}]
-    switches_nfet4 MS${p}N $xs $xg
+    switches_nfet MS${p}N $x(18) 0.9
 
     # PMOS row
     switches_pfet MP${p}P $x(6) 0.3
@@ -296,27 +280,17 @@ proc switches_path {s p} {
     switches_vwire m2 $c(15) [switches_y nrow] [switches_y b_nc]
     switches_via2 $c(15) [switches_y b_nc]
 
-    # sensor switch at the pad edge, strips NA, pad, NA, pad, NA from the axis outwards: the
-    # inner NA strip on the row bar from the path reset, the others down to the NA track, and
-    # the pad strips joined on Metal3 below the row
-    set xn [expr {$xs + 1.02 * $s}]
-    switches_bar nrow [expr {$x(17) + $outer}] [expr {$xs - 1.02 * $s}]
-    switches_ngate $xg g_s
-    switches_nstub $xs b_n
-    switches_nstub $xn b_n
-    switches_nstub [expr {$xs - 0.51 * $s}] pad_j
-    switches_nstub [expr {$xs + 0.51 * $s}] pad_j
+    # sensor switch at the pad edge
+    switches_bar nrow [expr {$x(17) + $outer}] [expr {$x(18) + $inner}]
+    switches_ngate $x(18) g_s
     switches_pstub [expr {$x(18) + $inner}] t_n
     switches_pgate $x(18) g_pn
 
-    # pad, on column 19
-    set cp [expr {$s * [switches_column 19]}]
-    switches_hwire m3 [switches_y pad_j] [expr {$xs - 0.51 * $s}] $cp
-    switches_via2 $cp [switches_y pad_j]
-    switches_bar prow [expr {$x(18) + $outer}] $cp
-    switches_via1 $cp [switches_y prow]
-    switches_vwire m2 $cp [switches_y pad_j] [switches_y prow]
-    switches_hwire m2 [switches_y g_s] $cp [expr {$s * ([switches_half] - 0.145)}]
+    # pad, on the outermost column
+    switches_bar nrow [expr {$x(18) + $outer}] $c(18)
+    switches_bar prow [expr {$x(18) + $outer}] $c(18)
+    switches_riser $c(18)
+    switches_hwire m2 [switches_y g_s] $c(18) [expr {$s * ([switches_half] - 0.145)}]
 
     # path node columns and tracks
     switches_via1 $c(7) [switches_y nrow]
@@ -326,7 +300,7 @@ proc switches_path {s p} {
     switches_via1 $c(17) [switches_y nrow]
     switches_vwire m2 $c(17) [switches_y nrow] [switches_y b_n]
     switches_via2 $c(17) [switches_y b_n]
-    switches_hwire m3 [switches_y b_n] $c(7) $xn
+    switches_hwire m3 [switches_y b_n] $c(7) $c(17)
     switches_hwire m3 [switches_y t_n] [expr {$x(6) + $outer}] [expr {$x(18) + $inner}]
 
     # X column up to the top channel
@@ -345,7 +319,7 @@ proc switches_path {s p} {
     switches_hwire m3 [switches_y g_r] $x(14) $x(17)
     switches_hwire m3 [switches_y g_p] $x(6) $x(10)
     switches_hwire m3 [switches_y g_c] $x(1) $x(11)
-    switches_hwire m3 [switches_y g_s] $x(12) $xg
+    switches_hwire m3 [switches_y g_s] $x(12) $x(18)
     switches_hwire m3 [switches_y g_pn] $x(6) $c(9)
     switches_hwire m3 [switches_y g_pn] $c(11) $x(18)
     switches_hwire m3 [switches_y g_cn] $x(8) $c(10)

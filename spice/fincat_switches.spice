@@ -59,20 +59,10 @@ XMPBP  X   PBN NB  AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * ---- sensor switches NA - PADA, NB - PADB, at the pad ends ----
 * Closed only in their own path's conversion and reset; open in calibration, when NA and NB
 * both ramp, so their leakage is alike in the cal 1 A and B ramps and no stack is needed.
-* 1.2 um of NMOS as four 0.3 um units in parallel, drawn as one four-finger device. The kit draws a device's length and width deviations (2 nm,
-* 4 nm) once an instance, whatever its width, and at ff, 85 C the gate current that a closed SA
-* passes into the ramp follows them. Units average them: what cal 1 leaves spreads by 7.9 ns
-* at fast_hot and 5.5 ns at slow_cold, against 13.0 and 6.2 ns for one 0.9 um device
-* (switch_paths, schematic, 30 samples). Pad side: two of the five diffusion strips and the PMOS.
-XMSAN1 PADA SA  NA   AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMSAN2 PADA SA  NA   AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMSAN3 PADA SA  NA   AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMSAN4 PADA SA  NA   AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* One 0.9 um NMOS: about 13 kOhm at 0.4 V at ss, -20 C, 1.1 fF on the pad with the PMOS.
+XMSAN  PADA SA  NA   AVSS sg13_lv_nmos w=0.9u l=0.13u ng=1
 XMSAP  PADA SAN NA  AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMSBN1 PADB SB  NB   AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMSBN2 PADB SB  NB   AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMSBN3 PADB SB  NB   AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMSBN4 PADB SB  NB   AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMSBN  PADB SB  NB   AVSS sg13_lv_nmos w=0.9u l=0.13u ng=1
 XMSBP  PADB SBN NB  AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * ---- calibration switches NA - NC, NB - NC ----

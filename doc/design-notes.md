@@ -37,26 +37,31 @@ clock edge moves no stored count (below).
 found no sixth VALID pulse (10 ns pulses through a bridge with 50 ns steps). Fix: the bench
 drops EN after the last code, and the window ends at EN's second fall.
 
-**The offset from its distribution missed 0.1 % FS at fast_hot, then at slow_cold.** The goal
-figure of the plan added three cal_noise to the worst of the 40 mismatch samples, which is not
-a distribution. The goals now take |mean| + 3 sqrt(sigma^2 + cal_noise^2) of the signed offset
-before rounding over the 10 samples of each corner, with cal_noise the larger of its two
-corners (0.0191 % FS rms, tt). Each figure below is from `signoff sim signoff/fincat.toml
-sweep` with the cells extracted and CI's 10 samples (seed 1), mean and sigma in % FS:
+**The offset from its distribution misses 0.1 % FS at fast_hot.** The goal figure of the plan
+added three cal_noise to the worst of the 40 mismatch samples, which is not a distribution.
+The goals now take |mean| + 3 sqrt(sigma^2 + cal_noise^2) of the signed offset before rounding
+over the 10 samples of each corner, with cal_noise the larger of its two corners
+(0.0191 % FS rms, tt); the worst sample plus three cal_noise stays beside them as a goal of its
+own. Each figure below is from `signoff sim signoff/fincat.toml sweep` with the cells extracted
+and CI's 10 samples (seed 1); each cell gives mean and sigma, then the goal, in % FS:
 
-| design | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|
-| lean controller (CI run) | 0.0138, 0.0078: 0.076 | 0.0111, 0.0180: 0.090 | 0.0119, 0.0098: 0.076 | -0.0013, 0.0293: 0.106 |
-| 1. SA and SB as four 0.3 um units | 0.0193, 0.0068: 0.080 | 0.0151, 0.0268: 0.114 | 0.0177, 0.0148: 0.090 | 0.0136, 0.0184: 0.093 |
-| 2. and a warm-up ramp, sweep at tmax 20 ns | 0.0043, 0.0078: 0.066 | 0.0047, 0.0270: 0.104 | 0.0065, 0.0154: 0.080 | 0.0100, 0.0198: 0.093 |
-| 3. and CA, CB of 2.0 um units (not kept) | | -0.0007, 0.0187: 0.081 | | 0.0124, 0.0285: 0.115 |
+| design | tt | slow_cold | slow_hot | fast_hot | worst + 3 cal_noise |
+|---|---|---|---|---|---|
+| lean controller (CI run) | 0.0138, 0.0078: 0.076 | 0.0111, 0.0180: 0.090 | 0.0119, 0.0098: 0.076 | -0.0013, 0.0293: 0.106 | 0.095 |
+| 1. SA and SB as four 0.3 um units | 0.0193, 0.0068: 0.080 | 0.0151, 0.0268: 0.114 | 0.0177, 0.0148: 0.090 | 0.0136, 0.0184: 0.093 | 0.119 |
+| 2. and a warm-up ramp, sweep at tmax 20 ns | 0.0043, 0.0078: 0.066 | 0.0047, 0.0270: 0.104 | 0.0065, 0.0154: 0.080 | 0.0100, 0.0198: 0.092 | 0.107 |
+| 3. and CA, CB of 2.0 um units (trial) | | -0.0007, 0.0187: 0.081 | | 0.0124, 0.0285: 0.115 | |
+| kept: warm-up ramp and tmax 20 ns, SA and SB as before | 0.0000, 0.0073: 0.061 | -0.0029, 0.0143: 0.074 | 0.0017, 0.0101: 0.066 | -0.0068, 0.0274: 0.107 | 0.095 |
 
-- Attempt 1 cut the gate current's spread at fast_hot (fincat_switches, below). At slow_cold
-  the figure rose, but that is the draw: a second seed (`--seed 2`, 10 samples, slow_cold)
-  gave sigma 0.0302 and mean 0.0201 for the lean controller's matrix (0.127), and 0.0209 and
-  0.0136 for the split one (0.087). Ten samples give sigma within about 25 %.
+- Attempt 1 cut the spread of the gate current at fast_hot (fincat_switches, below), but on
+  CI's samples it moved the worst offset before rounding to 0.049 % FS (slow_cold samples 4
+  and 7), which fails the worst-sample goal, so it was not kept. Its draws are others than the
+  0.9 um device's, since the kit draws each instance in turn: on a second seed (`--seed 2`, 10
+  samples, slow_cold) the 0.9 um matrix gave sigma 0.0302 and mean 0.0201 (figure 0.127) and
+  the split one 0.0209 and 0.0136 (0.087). Ten samples give sigma within about 25 %.
 - Attempt 2 removed a bias of every corner's mean (the first cal 1 ramp, below) and the
-  rewinds that put a calibration count 35 ns off (Clock deck and co-simulation, below).
+  rewinds that put a calibration count 35 ns off (Clock deck and co-simulation, below). Both
+  are kept.
 - Attempt 3 was a trial on the netlist, not a layout: in each run's extracted switch matrix
   the width and diffusion areas of the four CA and CB devices were doubled, and the sweep decks
   were rerun by ngspice alone. In slow_cold sample 4 the conversions' A - B grew with the
@@ -66,12 +71,15 @@ sweep` with the cells extracted and CI's 10 samples (seed 1), mean and sigma in 
   on its far side) leaks twice as much, and its difference to CB moved one sample to
   0.072 % FS.
 
-At slow_cold the mismatch sigma is the larger term: the lags of CA and CB behind Cc, which
-cal 1 adds, and of SA and SB behind the sensor, which it cannot see. Wider CA and CB trade it
-against their leakage at fast_hot, so the next cut is a calibration path whose switches into
-Cc carry no current at the crossing, not a size. cal_noise falls only with more cal 1 pairs,
-and two more would put the first code past its 300 us at slow_hot (236.8 us with the warm-up,
-about 50 us a pair). The slow_cold figure stays in signoff/pending.
+At fast_hot the mismatch sigma is the larger term, the gate current of SA and SB (R7-2) and
+the leakage of the open CA and CB; at slow_cold it is the lags of CA and CB behind Cc, which
+cal 1 adds, and of SA and SB behind the sensor, which it cannot see. Sizes trade one corner
+against the other, so the next cut is a calibration path whose switches into Cc carry no
+current at the crossing. cal_noise falls only with more cal 1 pairs: three would meet every
+goal on these samples, but the code's factor of 3 costs two adders (about 2,000 um2 in a quick
+synthesis, past the controller_area row), and four would put the first code past its 300 us at
+slow_hot (236.5 us with the warm-up, about 50 us a pair). The fast_hot figure stays in
+signoff/pending.
 
 **The first cal 1 ramp ran short.** At slow_cold, nominal, the first cal 1 A ramp after the
 settle crossed 2 half periods (10 ns) before the other three cal 1 ramps, which agreed to
@@ -82,8 +90,8 @@ current's settling. Every other ramp follows a crossing 1 us earlier, while this
 pair, the offset at x = 0 by about 0.012 % FS at every corner. Fix: after every settle and
 restart the controller runs one warm-up ramp on cal 1 A's pattern and does not store its
 crossing, so every cal 1 ramp has the history of a conversion. The four cal 1 ramps now agree
-to the half period, the nominal offsets before rounding are 0 to 0.005 % FS, and the first
-code comes 24 us later (236.8 us at slow_hot).
+to the half period, the nominal offsets before rounding are 0 to 0.006 % FS, and the first
+code comes 24 us later (236.5 us at slow_hot).
 
 ## fincat_switches
 
@@ -155,12 +163,12 @@ schematic gives a residual of sigma 6.2 ns at slow_cold and 13 ns at fast_hot, a
 11.7 and 10.1 ns (30 samples each). PA's width did not matter at slow_cold (1.0 um: 6.6 ns
 against 6.7).
 
-**One wide sensor switch drew its deviations once.** At fast_hot the 0.9 um SA still gave most
-of the whole circuit's offset sigma (0.0293 % FS). The kit draws a device's length and width
+**One wide sensor switch draws its deviations once.** At fast_hot the 0.9 um SA gives most of
+the whole circuit's offset sigma (0.0293 % FS). The kit draws a device's length and width
 deviations (2 nm and 4 nm) once an instance whatever its width, and with SA's mismatch removed
 (mm_ok = 0 on SA and SB alone) cal 1's residual fell from 11.7 to 6.6 ns (switch_paths,
-schematic, 10 samples). Fix: SA and SB are units of 0.3 um in parallel, drawn as one
-multi-finger device whose fingers extract as their own instances. Over 30 schematic samples:
+schematic, 10 samples). Units of 0.3 um in parallel, drawn as one multi-finger device whose
+fingers extract as their own instances, average them. Over 30 schematic samples:
 
 | SA and SB | fast_hot | slow_cold |
 |---|---|---|
@@ -171,9 +179,10 @@ multi-finger device whose fingers extract as their own instances. Over 30 schema
 | two 0.6 um | 10.7 ns | 5.0 ns |
 | four 0.3 um | 7.9 ns | 5.5 ns |
 
-Four 0.3 um units (1.2 um) were drawn: extracted, 30 samples, 8.3 ns at fast_hot and 4.5 ns
-at slow_cold, against 9.8 and 5.4 ns for the 0.9 um device. The pad side has two of the five
-diffusion strips, and the matrix grew by one column a side (3,383 to 3,561 um2).
+Four 0.3 um units (1.2 um) were drawn as a four-finger device, one column wider a side
+(3,383 to 3,561 um2): extracted, 30 samples, 8.3 ns at fast_hot and 4.5 ns at slow_cold,
+against 9.8 and 5.4 ns for the 0.9 um device. The whole circuit's worst sample on CI's draws
+failed its goal with it (Whole circuit and benches), so the matrix keeps the 0.9 um device.
 
 **Idle nodes held through their own switches cost leakage.** The first mend held NA and NB at
 Vr through two more switches, each one more open device against the ramp. Letting the idle
