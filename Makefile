@@ -13,7 +13,7 @@ CROSS_CORNERS := x_ff_hot_low x_ss_cold_bcs x_ss_hot_bcs x_ff_hot_wcs x_ff_hot_l
 CROSS_BENCHES := mirror switches comparator sweep
 JOBS ?= 4
 
-CELLS   := fincat_mirror fincat_switches fincat_comparator
+CELLS   := fincat_bias fincat_mirror fincat_switches fincat_comparator
 GDS     := $(CELLS:%=$(BUILD)/layout/%.gds)
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -27,9 +27,9 @@ the internal node's charge and the comparator's delay (cal 2). With the bench se
                            CA -- NC (Cc) -- CB ;  NMOS resets on X, NA, NB, NC
 ```
 
-Files: `spice/` the blocks (one a file, each device's size with its reason), `layout/` the
-Magic script that draws the mirror, the switch matrix and the comparator from the kit's device
-generators, `rtl/` the controller and the behaviour of its clock gate, `model/` the real-number model of the analog core,
+Files: `spice/` the blocks (one a file, each device's size with its reason), `layout/` one
+Magic script a drawn block (bias splitter, mirror, switch matrix, comparator) on shared
+procedures in layout/common.tcl, placing the kit's device generators, `rtl/` the controller and the behaviour of its clock gate, `model/` the real-number model of the analog core,
 `benches/` the bench board and top, the whole-circuit, clock and noise decks, the block decks,
 the model bench (with its extraction decks), the logic bench, the gate-level power bench and the VR load deck, `flow/` the stock OpenROAD
 flow's configuration and constraints for the controller, `tools/` the measurement and

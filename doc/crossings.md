@@ -4,7 +4,8 @@ The locked corners pair slow devices with the low supply and fast devices with t
 one, and the passives go with the devices. The crossings that the operating range also
 allows were run once, outside CI, with `make crossings`: each block bench and the sweep at
 five more corners of crossings/fincat_crossings.toml. The mirror, the switch matrix and the
-comparator were extracted from layout/fincat_cells.tcl, fincat_bias was the schematic, and
+comparator were extracted from the one layout script of that time (layout/fincat_cells.tcl,
+since split into one script a cell), fincat_bias was the schematic, and
 the controller was rtl/fincat_ctrl.sv with its half-period timer.
 
 | corner | process | supply | temperature | res, cap |

@@ -223,6 +223,14 @@ the cost of input capacitance.
 
 ## fincat_bias and fincat_mirror
 
+**The bias splitter's drawing failed DRC twice.** Eight metal2 shapes were under the
+0.144 um2 minimum (M2.d): the widened gate-contact pads of the five enable devices
+(0.3 x 0.3 um) and the well tap's pad (0.3 x 0.4 um). Fix: all grown to 0.3 x 0.5 um. Then two
+via2 cuts had no metal2 under them (V2.c1): they had been placed where two metal3 lines meet.
+Fix: removed, since a joint on one layer needs no via. Magic gives one dummy the tap's
+diffusion as its source area (22.1 um2); every terminal of that dummy is on AVSS, so LVS and
+the simulations do not see it.
+
 **Ramp-current noise over its budget.** White part 11.7 ns at tt and 12.1 ns at fast_hot
 over a 38 us ramp (budget 11 ns). Cause: the kit's PMOS thermal noise is about 1.4 times the
 usual strong-inversion value at the same gm/I; the two mirror devices give about 2/3 of it.
@@ -405,8 +413,11 @@ periods. Fix: the deck starts the pin at Vr.
 
 ## Layout
 
-The three drawn cells come from one Magic script, layout/fincat_cells.tcl, which places the
-kit's devices with magic::gencell and draws every wire. What failed on the way:
+Each drawn cell comes from its own Magic script, layout/CELL.tcl, on the shared procedures of
+layout/common.tcl; it places the kit's devices with magic::gencell and draws every wire. The
+first three cells came from one script, layout/fincat_cells.tcl, until it was split: each
+cell's GDS from its own script XORs to nothing against the one script's (KLayout, every layer
+flattened), with the same DRC, LVS and extraction figures. What failed on the way:
 
 - **The generator's vias broke the metal rules at w = 0.3 um.** The default via placement of
   sg13_lv_nmos and sg13_lv_pmos at w = 0.3 um failed M1.b, M2.b and V1.b, and left M1.d (area)
@@ -438,6 +449,9 @@ kit's devices with magic::gencell and draws every wire. What failed on the way:
 - **The input pair's dummies cannot sit on AVDD.** They share the pair's n-well on TAIL, and
   diffusion on AVDD would be forward biased into it. Fix: every terminal of those dummies is
   on TAIL; LVS drops them as shorted.
+- **A planted fault named a stale schematic.** The spice hunk of circuit_sizing.patch named
+  the comparator schematic's blob of an older commit and applied only 12 lines off. Fix: with
+  the split both hunks were made again from the current files.
 
 Extraction moved the block figures little (block benches at tt, schematic against
 extracted): the mirror's settling from 9.2 to 11.9 us (about 26 fF of wire on IIN and 21 fF
