@@ -1,13 +1,12 @@
 FINCAT noise: .noise of the ramp current and of the comparator, for the estimate of N's noise
 * ngspice has no periodic noise analysis, so tools/noise_estimate.py turns these spectra into
-* the noise of N per conversion and the frozen calibration noise.
+* the noise of N per conversion and the frozen calibration noise. Each part is a whole core;
+* X is reached through path A and its sensor switch, with PADA held by a source.
 
-.include ../spice/fincat_bias.spice
-.include ../spice/fincat_mirror.spice
-.include ../spice/fincat_switches.spice
-.include ../spice/fincat_comparator.spice
+.include ../spice/fincat_core.spice
 
 Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {vdd}
 Ven ena 0 {vdd}
 Vhi hi 0 {vdd}
 Vlo lo 0 0
@@ -16,59 +15,44 @@ Rvr vr_src vr 10k
 Cvr vr 0 10p
 
 * ---- part 1: the ramp current into X ----
+* PA and SA closed carry the ramp to the source at PADA; path B reset; the sensor B open
 Iref1 avdd iref1 {iref}
 Rref1 avdd iref1 100meg
-Xb1 avdd 0 iref1 ena ibr1 ibc1 ibk1 fincat_bias
-Xm1 avdd 0 ibr1 ibc1 x1 ena fincat_mirror
-Xs1 avdd 0 x1 vr pad1a pad1b lo lo hi hi hi lo lo lo lo lo fincat_switches
-Xc1 avdd 0 x1 vr ibk1 ena cmp1 fincat_comparator
-Cw_x1 x1 0 15f
-Cw_r1 ibr1 0 5f
-Cw_c1 ibc1 0 5f
-Cw_k1 ibk1 0 5f
-* the sensor sides, open (SA, SB off) as in cal 2
-Cp1a pad1a 0 0.5p
-Rp1a pad1a s1a 1k
-Cs1a s1a 0 2p
-Rl1a s1a 0 1g
+Xc1 avdd 0 iref1 vr pad1a pad1b lo lo hi lo hi lo hi lo lo lo ena cmp1 fincat_core
 Cp1b pad1b 0 0.5p
 Rp1b pad1b s1b 1k
 Cs1b s1b 0 2p
-Rl1b s1b 0 1g
-Xl1 cmpb1 cmp1 avdd 0 sg13g2_buf_1
-Vx x1 0 dc 0.2 ac 1
+Xl1 cmpb1 cmp1 dvdd 0 sg13g2_buf_1
+Vx pad1a 0 dc 0.2 ac 1
 Hsense inoise 0 Vx 1
 Rsense inoise 0 1meg
 
-* ---- part 2: the comparator at its trip point ----
+* ---- part 2: the comparator at its trip point, INP through path A ----
 Iref2 avdd iref2 {iref}
 Rref2 avdd iref2 100meg
-Xb2 avdd 0 iref2 ena ibr2 ibc2 ibk2 fincat_bias
-Rr2 avdd ibr2 1meg
-Rc2 avdd ibc2 1meg
-Xc2 avdd 0 inp2 vr ibk2 ena out2 fincat_comparator
-Xl2 outb2 out2 avdd 0 sg13g2_buf_1
+Xc2 avdd 0 iref2 vr inp2 pad2b lo lo hi lo hi lo hi lo lo lo ena out2 fincat_core
+Cp2b pad2b 0 0.5p
+Xl2 outb2 out2 dvdd 0 sg13g2_buf_1
 Vinp2 inp2 0 dc 0.3 ac 1
 
 * ---- part 3: the delay at 25 mV/us ----
 Iref3 avdd iref3 {iref}
 Rref3 avdd iref3 100meg
-Xb3 avdd 0 iref3 ena ibr3 ibc3 ibk3 fincat_bias
-Rr3 avdd ibr3 1meg
-Rc3 avdd ibc3 1meg
-Xc3 avdd 0 inp3 vr ibk3 ena out3 fincat_comparator
-Xl3 outb3 out3 avdd 0 sg13g2_buf_1
+Xc3 avdd 0 iref3 vr inp3 pad3b lo lo hi lo hi lo hi lo lo lo ena out3 fincat_core
+Cp3b pad3b 0 0.5p
+Xl3 outb3 out3 dvdd 0 sg13g2_buf_1
 Vinp3 inp3s 0 pwl(0 0.3 2u 0.3 10u 0.5)
 Rinp3 inp3s inp3 1k
 
 .control
 set num_threads=1
-* the ramp current and Cp (X with path A's node, as in cal 2)
+* the ramp current (into PADA at 0.2 V)
 op
 let noise_i_ramp = abs(i(vx))
 print noise_i_ramp
 let vhalf = 0.5*v(avdd)
 set vh = $&vhalf
+* Cp: X, path A's node and SA's pad side, from the current into PADA at 1 MHz
 ac lin 1 1meg 1meg
 let noise_cp = abs(imag(i(vx)))/(2*pi*1e6)
 print noise_cp

@@ -15,7 +15,7 @@ CASES = Path(tempfile.mkdtemp(prefix="fincat_model_cases_"))
 atexit.register(shutil.rmtree, CASES, True)
 model_cases.write_all(CASES)
 CORE_VECTORS = ["v(c_rel)", "v(xcore.x)", "v(cmpb)"]
-COMPARATOR_VECTORS = [f"v({kind}{k})" for k in range(1, 9) for kind in ("inp", "cmpb")]
+COMPARATOR_VECTORS = [name for k in range(1, 9) for name in (f"v(xc{k}.x)", f"v(cmpb{k})")]
 VDD, VR, T0 = 1.2, 0.4, 1e-6
 BENCH = {"cpin": 0.5e-12, "csen_lo": 1e-12, "csen_hi": 3e-12, "cx_add": 0.5e-12}
 

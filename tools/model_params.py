@@ -211,7 +211,7 @@ def comparator_points(data, vdd, vr, t0):
     points = []
     for k in range(1, COMPARATOR_COPIES + 1):
         t = data["time"]
-        x = data[f"v(inp{k})"]
+        x = data[f"v(xc{k}.x)"]
         out = data[f"v(cmpb{k})"]
         t_x, slope = ramp_slope(t, x, vr, t0)
         t_out = crossing(t, out, vdd / 2, 1, t0)

@@ -95,7 +95,7 @@ def comparator(folder):
         for slope, start, rise in zip(SLOPES, STARTS, rises):
             row += [min(start + slope * max(t - RAMP_START, 0), CLAMP), VDD if t >= rise else 0.0]
         rows.append(row)
-    names = [f"v({kind}{k})" for k in range(1, 9) for kind in ("inp", "cmpb")]
+    names = [name for k in range(1, 9) for name in (f"v(xc{k}.x)", f"v(cmpb{k})")]
     write(rows, names, Path(folder) / "model_comparator.txt")
 
 
