@@ -15,6 +15,7 @@ JOBS ?= 4
 
 CELLS   := fincat_bias fincat_mirror fincat_switches fincat_comparator
 GDS     := $(CELLS:%=$(BUILD)/layout/%.gds)
+CORE_GDS := $(BUILD)/layout/fincat_core.gds
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -37,14 +38,22 @@ $(COSIM):
 	cd $(dir $@) && ngspice vlnggen $(notdir $(basename $@)).v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(dir $@)vlnggen.log; echo "vlnggen made no $@"; exit 1; }
 
-layout: $(GDS)
+layout: $(GDS) $(CORE_GDS)
 
-# One Magic run a cell, from layout/CELL.tcl; a cell it did not write fails the target.
-$(GDS): $(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl
+# One Magic run a cell, from layout/CELL.tcl; a cell it did not write fails the target. The
+# core reads the four blocks' GDS, so it is drawn after them.
+define magic_cell
 	@mkdir -p $(BUILD)/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 < /dev/null || { cat $(BUILD)/layout/$*.log; exit 1; }
-	@test -s $@ || { tail -20 $(BUILD)/layout/$*.log; echo "layout: no $@"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(basename $@).log 2>&1 < /dev/null || { cat $(basename $@).log; exit 1; }
+	@test -s $@ || { tail -20 $(basename $@).log; echo "layout: no $@"; exit 1; }
+endef
+
+$(GDS): $(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl
+	$(magic_cell)
+
+$(CORE_GDS): layout/fincat_core.tcl layout/common.tcl $(GDS)
+	$(magic_cell)
 
 lint: $(RTL)
 	verilator --lint-only -Wall $(RTL)

@@ -154,7 +154,7 @@ proc core_pads {} {
     set y [core_y pad]
     foreach s {-1 1} {
         # overlaps the matrix's own pad stub, which ends at its side edge
-        core_hwire m2 $y [expr {$s * 31.9}] [expr {$s * ($core_edge - 0.12)}] 0.24
+        core_hwire m2 $y [expr {$s * 30.3}] [expr {$s * ($core_edge - 0.12)}] 0.24
     }
 }
 
@@ -171,7 +171,9 @@ proc core_supplies {} {
         set xs [expr {$s * $core_avss}]
         set xd [expr {$s * $core_avdd}]
         core_vwire m4 $xs 3.4 $ys 0.6
-        layout_rect m1 [expr {$s * 31.9}] [expr {$rail - 0.3}] [expr {$s * 33.0}] [expr {$rail + 0.3}]
+        # the matrix's own AVSS strip rises 1.6 um inside its side edge
+        core_hwire m4 3.4 [expr {$s * 30.0}] $xs 0.6
+        layout_rect m1 [expr {$s * 30.3}] [expr {$rail - 0.3}] [expr {$s * 33.0}] [expr {$rail + 0.3}]
         core_via $xd $rail 1 5
         core_vwire m5 $xd $rail $yd 0.8
     }

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Draws the three core cells side by side into doc/layout.png, from the GDS that make layout writes."""
+"""Draws the drawn blocks and the core that holds them side by side into doc/layout.png, from the GDS
+that make layout writes."""
 
 import os
 import sys
@@ -7,7 +8,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ("fincat_mirror", "fincat_comparator", "fincat_switches")
+CELLS = ("fincat_bias", "fincat_mirror", "fincat_comparator", "fincat_switches", "fincat_core")
 GAP_UM = 6.0
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
@@ -16,7 +17,7 @@ def main(argv):
     folder = argv[1] if len(argv) > 1 else "build/layout"
     target = argv[2] if len(argv) > 2 else "doc/layout.png"
     layout = db.Layout()
-    top = layout.create_cell("fincat_core_cells")
+    top = layout.create_cell("fincat_layout_plot")
     x = 0.0
     for name in CELLS:
         path = os.path.join(folder, f"{name}.gds")

@@ -460,6 +460,43 @@ on ICASC), the comparator's delay at 10 mV/us from 399 to 418 ns and its spread 
 the charge released at a reset from 1.1 to 2.6 fC, alike on paths A and B to 0.002 fF and
 0.002 fC.
 
+## fincat_core
+
+The core is one Magic script, layout/fincat_core.tcl, that reads the four blocks' GDS, places
+them and draws every wire: the switch matrix on top with its port edge down, the mirror and
+the turned comparator under it with X one Metal3 run between IOUT and INP, the bias under the
+mirror, and each control line down from its port, outward under the port edge and down its
+own column beyond the blocks, path B's mirrored from path A's. What failed on the way:
+
+- **Metal2 notches at two via landings (M2.b).** The EN_A via's 0.4 um pad left a 0.2 um notch
+  to a stub of the mirror's strip, and the CMP via's overhang sat 0.15 um from OUT's Via1 pad.
+  Fix: each via moved along its strip (0.5 and 0.25 um).
+- **VR picked up 1.9 fF from RX.** VR's Metal3 run lay 1 um beside RX's turn. Fix: VR's run on
+  Metal2, 0.92 fF.
+- **The core bench read 51 ns between conversions A and B on the symmetric schematic.** X ran to
+  the rail in 8 us cal 2 windows, so the two conversions had other histories. Fix: 2.5 us cal 2
+  windows, the others sized to the slowest corner, and A and B compared only where their
+  histories match.
+- **A near-zero figure came out as 2.5e-11 ns.** Fix: the differences are rounded to 10 ps, the
+  measures' own resolution.
+- **AVDD and AVSS shorted once the matrix was one column narrower.** The core was first drawn
+  on the four-unit sensor switch's matrix (64 um), whose AVSS strip the core's AVSS trunk met
+  at 31.6 um from the axis. On the 60.8 um matrix the trunk, moved onto the strip at 30 um,
+  crossed EN_A's and AVDD's Metal4. Fix: the trunk stays at 31.6 um and a Metal4 jog reaches
+  the strip.
+- **X passes over the mirror's EN_A strip.** The last 2.3 um of X down to IOUT lie inside the
+  mirror, where its own EN_A strip (Metal2) crosses under them at a right angle with no room
+  for a shield, and its IIN and ICASC strips (Metal4) over them. Extracted, EN_A to X is
+  0.074 fF, and EN_A does not switch during a ramp, so it stays as drawn.
+
+**The model and noise decks drove X directly.** Their comparator copies and the noise deck's
+ramp node had X as a net of their own, which a core extracted whole does not offer. Fix: each
+copy is a whole core with PA and SA closed, so X follows a source at PADA; the delay is read
+from X inside the core against CMP. With the blocks extracted one by one this moved td at
+10 mV/us from 414.9 to 418.2 ns (tt), cal_noise from 0.0191 to 0.0194 % FS (the switches'
+thermal noise now reaches the comparator's input, as it does in a conversion) and
+model_agreement from 0.029 to 0.039 % FS (slow_cold).
+
 ## Benches
 
 **The mirror's settle_us was 'out of interval' without method=gear.** Under the trapezoidal
