@@ -367,13 +367,16 @@ with the drawn core.
        beside them.
      - Sweep at the four corners, 10 samples each (goals offset_3sigma_CORNER).
      - 0.076 (tt), 0.090 (slow_cold), 0.076 (slow_hot), 0.106 (fast_hot) % FS; worst sample
-       plus three cal_noise 0.095 % FS
-     - no at fast_hot (pending; design notes name the term to cut)
+       plus three cal_noise 0.095 % FS. On the core extracted whole (CI run of 8a42f4c), after
+       three recorded attempts: 0.064, 0.091, 0.077, 0.105; worst sample plus three cal_noise
+       0.107
+     - no at fast_hot, and the worst-sample goal on the new draws (both pending; design notes
+       name the term to cut)
    * - R8-2 offset_stretch ran at tt alone and was called met.
      - low
      - The locked row runs at every corner; the README and signoff/pending print it as missed.
      - Sweep at the four corners, 10 samples each.
-     - 0.061 % FS in 8 of 40 samples against 0.05
+     - 0.061 % FS in 8 of 40 samples against 0.05 (5 of 40 on the extracted core, 8a42f4c)
      - yes, row missed
    * - R8-3 The README's table mixed three runs, and the layout plot showed the old switch
        matrix.
@@ -395,7 +398,7 @@ with the drawn core.
      - medium
      - As R5-3.
      - CI in a clean clone on 8 cores.
-     - 999 s (commit 6247cbc)
+     - 999 s (commit 6247cbc); 1,398 s with the core extracted and the sweep at tmax 20 ns (8a42f4c)
      - yes
    * - R8-6 The first code after each calibration depended on VR's source resistance.
      - high
@@ -404,4 +407,46 @@ with the drawn core.
      - VR load deck behind 1 MOhm and 10 pF at tt, before and after, same deck.
      - first code at x = 0: -18 (raw -18) before, 0 (raw 0) after with the R8-6 controller, 1
        (raw 0) with the lean one
+     - yes
+
+Review of the core as one macro
+-------------------------------
+
+Figures of this section come from the CI run of commit 8a42f4c (``.ci/run`` in a clean clone
+with an empty HOME under ``env -i``, 1,398 s on 8 cores).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 30 22 14 8
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Figure
+     - Holds
+   * - R5-2 The core's wiring was an estimate: nine capacitors to AVSS, no coupling between
+       nets, A and B equal by construction.
+     - medium
+     - fincat_bias drawn (layout/fincat_bias.tcl); fincat_core drawn by one script that places
+       the four blocks and draws the wires (layout/fincat_core.tcl); spice/fincat_core.spice
+       without wire loads; fincat_core the one extracted leaf of fincat.toml, the noise and
+       model decks reaching X through path A and PADA.
+     - signoff/fincat_core.toml (DRC, LVS, bench core.sp, row core_path_match) and
+       signoff/fincat_bias.toml (row ib_ramp); every row of fincat.toml on the extracted core.
+     - core 75.2 x 103.0 um, 123 devices and 18 ports match, 371.5 fF of wiring;
+       core_path_match 0.4 ns at most (8 ns); X one Metal3 run of about 34 um, 0.074 fF to the
+       mirror's EN_A strip it crosses; every row of fincat.toml met
+     - yes; the two offset goals stay pending (R8-1)
+   * - R5-5 One fault was caught by 13 ns: circuit_sizing read 413 ns against td_spread's 400.
+     - low
+     - The review table prints each fault's margin. circuit_sizing became the Miller capacitor
+       at 8u x 8u (four times the area) where 4u x 4u was meant; circuit_ramp, which the drawn
+       bias would have hidden as a schematic-only slip, became the diode units 0.3 um wide where
+       0.15 um was meant, in schematic and layout alike.
+     - The faults checks of fincat.toml and fincat_comparator.toml.
+     - logic_delta_sign: 5 failures against 0; circuit_ramp: 18.7 nA (slow_cold) against at
+       least 28.5, all four corners outside (at most 26.8 nA, 6 % under); circuit_sizing:
+       596 ns (slow_hot) against 400, all four corners outside (at least 525 ns, 31 % over);
+       layout_contact: LVS, 14 nets against 13 (no margin, a net split)
      - yes

@@ -40,68 +40,77 @@ datasheet, the design notes, the crossings' results and the review table
 
 ## Results
 
-From `signoff run signoff/fincat.toml` in the CI run of commit 67d089a (`.ci/run` in a clean
-clone with an empty HOME, 8 cores), repeated on commit 6247cbc with the same figures in
-999 s: the mirror, the switch matrix and the
-comparator simulated from their extracted layout (capacitance only), fincat_bias and the core's
-wiring as schematic with estimated wire loads, the controller's RTL acting in the run. The
-sweep runs at the four corners and in 10 fixed-seed mismatch samples at each corner; figures
-are the worst over them. Verdict: SIGNOFF OPEN, because one goal of the project's own is
-missed and stands in signoff/pending (offset from its distribution at fast_hot); the three
-drawn blocks' configurations end in SIGNOFF PASS.
+From `signoff run` on every configuration in signoff/ in the CI run of commit 8a42f4c
+(`.ci/run` in a clean clone with an empty HOME, 8 cores, 1,398 s). In signoff/fincat.toml the
+analog core is the one extracted leaf (capacitance only): the four blocks and the wiring
+between them as drawn in layout/fincat_core.tcl, with the controller's RTL acting in the run.
+The sweep runs at the four corners and in 10 fixed-seed mismatch samples at each corner;
+figures are the worst over them. Verdict: SIGNOFF OPEN for fincat, because two goals of the
+project's own are missed and stand in signoff/pending (the offset from its distribution at
+fast_hot, and the worst sample plus three cal_noise); the five drawn blocks' configurations,
+the core's included, end in SIGNOFF PASS.
 
 | row | figure | limit | corners | source | status |
 |---|---|---|---|---|---|
-| offset | 0 % FS; before rounding at most 0.019 % FS (tt) | <= 0.1 | all four | extracted | met |
-| offset_mismatch | at most 1 code, 0.061 % FS, in 40 samples; before rounding up to 0.037 % FS, uncalibrated up to 0.117 % FS | <= 0.1 | all four, 10 samples each | extracted | met |
-| inl | 0.046 % FS (slow_cold), 0 elsewhere | <= 0.15 | all four | extracted | met |
-| conversion_time | 61.65 us (slow_hot); 53.3 us at tt | <= 75 | all four | extracted | met |
-| first_code | 208.7 us (slow_hot); 177.1 us at tt | <= 300 | all four | extracted | met |
-| supply_current | 3.50 uA analog | <= 8 | tt | extracted | met |
-| noise | 0.0313 % FS rms (tt), 0.0287 (slow_hot) | <= 0.05 | tt, slow_hot | extracted, estimate from .noise | met |
-| model_agreement | 0.0315 % FS (slow_cold); 0.0033 to 0.0315 | <= 0.1 | all four | model against extracted | met |
-| function_tt | 0.317 % FS | <= 1 | tt | extracted | met |
-| function | 0.317 % FS at every corner | <= 1 | all four | extracted | met |
-| logic_bench | 0 failures in 51 cases | 0 | - | RTL around the model, Icarus | met |
+| offset | 0 % FS; before rounding at most 0.0063 % FS (tt) | <= 0.1 | all four | extracted core | met |
+| offset_mismatch | at most 1 code, 0.061 % FS, in 40 samples; before rounding up to 0.049 % FS, uncalibrated up to 0.085 % FS | <= 0.1 | all four, 10 samples each | extracted core | met |
+| inl | 0 % FS at every corner | <= 0.15 | all four | extracted core | met |
+| conversion_time | 61.36 us (slow_hot); 53.05 us at tt | <= 75 | all four | extracted core | met |
+| first_code | 235.2 us (slow_hot); 198.1 us at tt | <= 300 | all four | extracted core | met |
+| supply_current | 3.50 uA analog | <= 8 | tt | extracted core | met |
+| noise | 0.0318 % FS rms (tt), 0.0306 (slow_hot) | <= 0.05 | tt, slow_hot | extracted core, estimate from .noise | met |
+| model_agreement | 0.0389 % FS (slow_cold); 0.0025 to 0.0389 | <= 0.1 | all four | model against extracted core | met |
+| function_tt | 0.317 % FS | <= 1 | tt | extracted core | met |
+| function | 0.317 % FS at every corner | <= 1 | all four | extracted core | met |
+| logic_bench | 0 failures in 53 cases | 0 | - | RTL around the model, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | - | RTL, Icarus | met |
-| flow_setup, flow_hold, flow_route | +1.138 ns, +0.102 ns, 0 violations | >= 0, >= 0, 0 | - | routed controller, slow and fast Liberty, 5 % derate | met |
-| offset_stretch (stretch) | 0.061 % FS in 8 of 40 samples (fast_hot sample 5 worst) | <= 0.05 | all four, 10 samples each | extracted | missed |
-| model_inl_stretch (stretch) | 0.0214 % FS (fast_hot), 129 points before rounding | <= 0.05 | all four | model | met |
-| cal_noise (own, stretch) | 0.0191 % FS rms (tt), 0.0173 (slow_hot) | <= 0.033 | tt, slow_hot | extracted, estimate from .noise | met |
-| goal: worst sample before rounding + 3 cal_noise | 0.0946 % FS | <= 0.1 | - | extracted | met |
-| goals: \|mean\| + 3 sqrt(sigma^2 + cal_noise^2) | 0.0756 (tt), 0.0898 (slow_cold), 0.0763 (slow_hot), 0.106 (fast_hot) % FS | <= 0.1 | each corner, 10 samples | extracted | missed at fast_hot (pending) |
-| clock_edge (own) | 0 half periods at slow_cold | 0 | slow_cold | extracted | met |
-| controller_power (own) | 165.3 uW over a conversion, from the controller's own gate-level activity | <= 190 | typical Liberty | routed | met |
+| flow_setup, flow_hold, flow_route | +1.142 ns, +0.094 ns, 0 violations | >= 0, >= 0, 0 | - | routed controller, slow and fast Liberty, 5 % derate | met |
+| offset_stretch (stretch) | 0.061 % FS in 5 of 40 samples (slow_cold sample 2 worst) | <= 0.05 | all four, 10 samples each | extracted core | missed |
+| model_inl_stretch (stretch) | 0.0217 % FS (fast_hot), 129 points before rounding | <= 0.05 | all four | model | met |
+| cal_noise (own, stretch) | 0.0193 % FS rms (tt), 0.0183 (slow_hot) | <= 0.033 | tt, slow_hot | extracted core, estimate from .noise | met |
+| goal: worst sample before rounding + 3 cal_noise | 0.1075 % FS (fast_hot sample 4, 0.0495) | <= 0.1 | - | extracted core | missed (pending) |
+| goals: \|mean\| + 3 sqrt(sigma^2 + cal_noise^2) | 0.064 (tt), 0.091 (slow_cold), 0.077 (slow_hot), 0.105 (fast_hot) % FS | <= 0.1 | each corner, 10 samples | extracted core | missed at fast_hot (pending) |
+| clock_edge (own) | 0 half periods at slow_cold | 0 | slow_cold | extracted core | met |
+| controller_power (own) | 173.2 uW over a conversion, from the controller's own gate-level activity | <= 190 | typical Liberty | routed | met |
 | controller_annotated (own) | 100 % of pins | >= 99 | typical Liberty | routed | met |
-| controller_area (own) | 33,034 um2 of cells before fill | <= 34,000 | - | routed | met |
-| controller_area_target (own, stretch) | 33,034 um2 | <= 12,000 | - | routed | missed (pending) |
-| ramp_current (own) | 34.89 nA (slow_hot); 40.53 at tt | >= 28.5 | all four | extracted, model bench | met |
-| comparator_delay (own) | 461.9 ns (slow_hot) at 10 mV/us; 414.9 at tt | <= 500 | all four | extracted, model bench | met |
+| controller_area (own) | 33,130 um2 of cells before fill | <= 34,000 | - | routed | met |
+| controller_area_target (own, stretch) | 33,130 um2 | <= 12,000 | - | routed | missed (pending) |
+| ramp_current (own) | 34.89 nA (slow_hot); 40.52 at tt | >= 28.5 | all four | extracted core, model bench | met |
+| comparator_delay (own) | 464.3 ns (slow_hot) at 10 mV/us; 418.3 at tt | <= 500 | all four | extracted core, model bench | met |
 
-The drawn blocks, each from `signoff run signoff/fincat_BLOCK.toml` in the same CI run
-(extracted, four corners):
+The drawn blocks and the core, each from `signoff run signoff/fincat_BLOCK.toml` in the same CI
+run (extracted, four corners):
 
 | block | size (um) | DRC, LVS | own row | worst figure | limit |
 |---|---|---|---|---|---|
+| fincat_bias | 30.3 x 16.5 | 0 errors, 26 devices match | ib_ramp: IB_RAMP leg into a diode of the mirror's input units | 35.92 nA (slow_hot) | >= 28.5 nA |
 | fincat_mirror | 27.2 x 15.2 | 0 errors, match | mirror_settle: ramp current within 0.01 % after EN_A | 14.6 us (fast_hot) | 30 us |
 | fincat_switches | 60.8 x 55.6 | 0 errors, match | sensor_reset: 3.8 pF sensor side from 0.4 V after 1 us of reset; path_residual: what cal 1 leaves of the paths' difference at x = 0, 10 samples a corner; path_node_match, path_charge_match | 4.34 uV; 0.0514 % FS; 0.0017 fF; 0.0023 fC (fast_hot, tt) | 10 uV; 0.1 % FS; 0.4 fF; 0.2 fC |
 | fincat_comparator | 30.2 x 23.6 | 0 errors, match | td_spread: delay at 10 mV/us less that at 130 mV/us | 294 ns (slow_hot) | 400 ns |
+| fincat_core | 75.2 x 103.0 | 0 errors, 123 devices and 18 ports match | core_path_match: conversion A against conversion B at x = 0 on the core alone | 0.4 ns (tt) | 8 ns |
 
-Four planted faults are caught: in fincat_comparator.toml the Miller capacitor drawn twice its
-size in schematic and layout (td_spread 413 ns at slow_hot) and a dropped via stack at its
-bottom plate (LVS); in fincat.toml an IB_RAMP leg of eight units where five were meant
-(ramp_current 24.7 nA at slow_hot) and a sign slip in the delta correction (logic_bench 4
-failures). The cells are drawn in doc/layout.png (tools/plot_layout.py).
+The core's wiring adds 371.5 fF of extracted capacitance. X is one Metal3 run of about 34 um
+from the switch matrix to IOUT and INP; the control lines leave the matrix downward and run in
+mirrored columns outside the blocks to the bottom edge; PADA and PADB leave at the matrix's
+side edges alike (design notes, fincat_core).
 
-The controller draws 165.3 uW over a conversion at typical (1.2 V, 25 C) against 3,005 uW
-before it was made lean; during a ramp its clock tree and gates take 50.6 uW, the period
-counter 36.3 uW, the CMP synchronisers 21.2 uW, the sequencer 0.01 uW and the rest 54.5 uW
-(flow bench). With the analog 4.2 uW the front end draws about 170 uW, 9.0 nJ a conversion
-at x = 0. Other figures of the same run: calibrated full scale 1628 codes against 1638.4
-ideal; T0/tA 5.5 to 7.5 %; the routed controller has 2,897 cells, 185 of them flip-flops.
-The clock deck takes under 3 minutes at slow_cold. The corners' crossings are in
-doc/crossings.md, the datasheet in doc/datasheet.md. The VR load deck (`make vr-load`, tt,
-schematic cells) holds every code within one code with VR behind up to 1 MOhm and 10 pF.
+Four planted faults are caught, each by a margin that the review table prints: in
+fincat_comparator.toml the Miller capacitor drawn 8u x 8u where 4u x 4u was meant, in
+schematic and layout (td_spread 525 to 596 ns against 400 at every corner), and a dropped via
+stack at its bottom plate (LVS); in fincat.toml the reference diode's units of the drawn bias
+0.3 um wide where 0.15 um was meant, in schematic and layout (ramp_current 18.7 to 26.8 nA
+against at least 28.5 at every corner), and a sign slip in the delta correction (logic_bench
+5 failures). The cells and the core are drawn in doc/layout.png (tools/plot_layout.py).
+
+The controller draws 173.2 uW over a conversion at typical (1.2 V, 25 C) against 3,005 uW
+before it was made lean; during a ramp its clock tree and gates take 52.9 uW, the period
+counter 37.7 uW, the CMP synchronisers 21.2 uW, the sequencer 0.01 uW and the rest 57.7 uW
+(flow bench). With the analog 4.2 uW the front end draws about 177 uW, 9.4 nJ over the
+53.05 us conversion period at x = +0.5. Other figures of the same run: calibrated full scale
+1628 codes against 1638.4 ideal; T0/tA 4.4 to 6.2 %; the routed controller has 2,907 cells,
+186 of them flip-flops. The corners' crossings are in doc/crossings.md, the datasheet in
+doc/datasheet.md. The VR load deck (`make vr-load`, tt) was not rerun on the extracted core;
+its figures in the datasheet are from the blocks extracted one by one.
 
 ## Use
 

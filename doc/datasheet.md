@@ -86,10 +86,10 @@ at its corners.
 Bench sensor: Ca, Cb = 2 pF (1 +- x), each behind 1 kOhm with 0.5 pF of pad to AVSS
 (N = 0.8 x, full scale 1638 codes for x = -0.5 to +0.5, 0.1 % FS = 1.64 LSB). The sources are:
 
-- extracted: the mirror, the switch matrix and the comparator extracted from their layout
-  (capacitance only), the bias splitter and the core's wiring as schematic (sweep, noise and
-  model benches of `signoff run signoff/fincat.toml`, in the CI run of commit 67d089a); the
-  sweep and the model bench's transistor run hold the whole circuit with the controller's RTL
+- extracted core: the analog core extracted whole from its layout (capacitance only), the four
+  blocks and the wiring between them (sweep, noise and model benches of `signoff run
+  signoff/fincat.toml`, in the CI run of commit 8a42f4c); the sweep and the model bench's
+  transistor run hold the whole circuit with the controller's RTL
 - model: the real-number model with the controller in Icarus, its parameters extracted at the
   same corner (model bench)
 - routed: the controller after the stock OpenROAD flow, its power from its own gate-level
@@ -97,32 +97,34 @@ Bench sensor: Ca, Cb = 2 pF (1 +- x), each behind 1 kOhm with 0.5 pF of pad to A
 
 | figure | tt | slow_cold | slow_hot | fast_hot | limit | source |
 |---|---|---|---|---|---|---|
-| enable to first code (us) | 177.1 | 188.6 | 208.7 | 173.1 | 300 | extracted |
-| conversion period at x = +0.5 (us) | 53.3 | 54.6 | 61.7 | 54.2 | 75 | extracted |
-| offset after calibration (% FS) | 0 | 0 | 0 | 0 | 0.1 | extracted |
-| offset before rounding (% FS) | 0.019 | 0.012 | 0.016 | 0.006 | | extracted |
-| INL, end-point, 5 points (% FS) | 0 | 0.046 | 0 | 0 | 0.15 | extracted |
-| largest code error (% FS) | 0.317 | 0.317 | 0.317 | 0.317 | 1 | extracted |
-| full scale (codes) | 1628 | 1629 | 1628 | 1628 | 1638.4 ideal | extracted |
-| INL before rounding, 129 points (% FS) | 0.013 | 0.014 | 0.020 | 0.021 | 0.05 (stretch) | model |
-| model against transistors at x = +0.25 (% FS) | 0.011 | 0.032 | 0.003 | 0.016 | 0.1 | model, extracted |
-| ramp current (nA) | 40.5 | 39.4 | 34.9 | 40.0 | 28.5 min | extracted |
-| comparator delay at 10 mV/us (ns) | 415 | 401 | 462 | 423 | 500 | extracted |
-| T0/tA (%) | 6.3 | 5.5 | 6.0 | 7.5 | 40 (CAL_DONE) | extracted |
-| noise of N (% FS rms, estimate) | 0.0313 | | 0.0287 | | 0.05 | extracted |
-| frozen calibration noise (% FS rms, estimate) | 0.0191 | | 0.0173 | | | extracted |
-| analog supply current (uA) | 3.50 | | | | 8 | extracted |
+| enable to first code (us) | 198.1 | 212.0 | 235.2 | 192.7 | 300 | extracted core |
+| conversion period at x = +0.5 (us) | 53.05 | 54.33 | 61.36 | 53.91 | 75 | extracted core |
+| offset after calibration (% FS) | 0 | 0 | 0 | 0 | 0.1 | extracted core |
+| offset before rounding (% FS) | 0.006 | 0 | 0 | 0 | | extracted core |
+| INL, end-point, 5 points (% FS) | 0 | 0 | 0 | 0 | 0.15 | extracted core |
+| largest code error (% FS) | 0.317 | 0.317 | 0.317 | 0.317 | 1 | extracted core |
+| full scale (codes) | 1628 | 1628 | 1628 | 1628 | 1638.4 ideal | extracted core |
+| INL before rounding, 129 points (% FS) | 0.019 | 0.019 | 0.014 | 0.022 | 0.05 (stretch) | model |
+| model against transistors at x = +0.25 (% FS) | 0.024 | 0.039 | 0.021 | 0.002 | 0.1 | model, extracted core |
+| ramp current (nA) | 40.5 | 39.4 | 34.9 | 39.9 | 28.5 min | extracted core |
+| comparator delay at 10 mV/us (ns) | 418 | 405 | 464 | 425 | 500 | extracted core |
+| T0/tA (%) | 5.2 | 4.4 | 4.9 | 6.2 | 40 (CAL_DONE) | extracted core |
+| noise of N (% FS rms, estimate) | 0.0318 | | 0.0306 | | 0.05 | extracted core |
+| frozen calibration noise (% FS rms, estimate) | 0.0193 | | 0.0183 | | | extracted core |
+| analog supply current (uA) | 3.50 | | | | 8 | extracted core |
 
 In 10 mismatch samples at each of the four corners the offset is at most one code
-(0.061 % FS, in 8 of the 40 samples), 0.037 % FS at most before rounding and 0.117 % FS
+(0.061 % FS, in 5 of the 40 samples), 0.049 % FS at most before rounding and 0.085 % FS
 uncalibrated. From the distribution of the signed offset before rounding at each corner,
-|mean| + 3 sqrt(sigma^2 + cal_noise^2) is 0.076 % FS at tt, 0.090 at slow_cold, 0.076 at
-slow_hot and 0.106 at fast_hot, where it misses 0.1 % FS; the worst sample plus three times
-the frozen calibration noise is 0.095 % FS.
+|mean| + 3 sqrt(sigma^2 + cal_noise^2) is 0.064 % FS at tt, 0.091 at slow_cold, 0.077 at
+slow_hot and 0.105 at fast_hot, where it misses 0.1 % FS; the worst sample plus three times
+the frozen calibration noise is 0.107 % FS, which misses too. Both stand in signoff/pending.
+The first code comes after a warm-up ramp that is not stored, so that every cal 1 ramp
+follows a crossing as every conversion does.
 
 The full scale is 0.6 % short of ideal: the comparator's delay is longer on the slow sensor
-ramps (415 ns at 10 mV/us) than on the fast cal 2 ramps (73 ns at 1 V/us, tt), and T0 takes
-out only the latter. The full scale is 1628 to 1629 codes at every corner, so a gain
+ramps (418 ns at 10 mV/us) than on the fast cal 2 ramps (73 ns at 1 V/us, tt), and T0 takes
+out only the latter. The full scale is 1628 codes at every corner, so a gain
 calibration in the system removes it.
 
 ## Transfer curve and INL
@@ -136,7 +138,7 @@ and the error of the model's 129 codes at each corner (model bench, lines).
 
 INL of the real-number model over 129 points from x = -0.5 to +0.5, before rounding, from the
 controller's stored counts (model bench, parameters extracted at each corner). The model's
-comparator delay against slope is fitted within 1 to 4.4 ns of the transistor ramps at every
+comparator delay against slope is fitted within 3.1 to 6.0 ns of the transistor ramps at every
 corner.
 
 ## Noise
@@ -153,28 +155,27 @@ frozen into the offset until the next enable.
 
 | | figure | condition | source |
 |---|---|---|---|
-| analog current, converting | 3.50 uA (4.2 uW) | tt, 1.2 V, 1 uA reference included | extracted |
-| controller power, converting | 165.3 uW | typical Liberty (1.2 V, 25 C), own gate-level activity over the conversion at x = 0 | routed |
-| total power, converting | 169.5 uW | analog plus controller | extracted, routed |
-| energy of one conversion | 9.0 nJ | 53.2 us at x = 0, analog plus controller | extracted, routed |
-| controller cells | 2,897 (185 flip-flops, 13 clock gates), 33,034 um2 | area mapping, before fill | routed |
-| setup and hold slack at 100 MHz | +1.138 ns, +0.102 ns | slow and fast Liberty, 5 % derate | routed |
+| analog current, converting | 3.50 uA (4.2 uW) | tt, 1.2 V, 1 uA reference included | extracted core |
+| controller power, converting | 173.2 uW | typical Liberty (1.2 V, 25 C), own gate-level activity over the conversion at x = 0 | routed |
+| total power, converting | 177.4 uW | analog plus controller | extracted core, routed |
+| energy of one conversion | 9.4 nJ | 53.05 us, the conversion period at x = +0.5, analog plus controller | extracted core, routed |
+| controller cells | 2,907 (186 flip-flops, 13 clock gates), 33,130 um2 | area mapping, before fill | routed |
+| setup and hold slack at 100 MHz | +1.142 ns, +0.094 ns | slow and fast Liberty, 5 % derate | routed |
 
-During a ramp the controller takes 162.5 uW: 50.6 uW in its clock tree and clock gates,
-36.3 uW in the period counter, 21.2 uW in the CMP synchronisers, 0.01 uW in the sequencer
-and 54.5 uW in the rest: 12.5 uW in the enable synchroniser and 41.9 uW in the buffers and
-logic that the counter drives. Every other register
-group is clocked only in the clocks where it changes.
+During a ramp the controller takes 169.5 uW: 52.9 uW in its clock tree and clock gates,
+37.7 uW in the period counter, 21.2 uW in the CMP synchronisers, 0.01 uW in the sequencer
+and 57.7 uW in the rest, the enable synchroniser and the buffers and logic that the counter
+drives. Every other register group is clocked only in the clocks where it changes.
 
 ## Layout
 
 ![layout](layout.png)
 
-The mirror (27.2 x 15.2 um), the comparator (30.2 x 23.6 um) and the switch matrix with Cc
-(60.8 x 55.6 um), left to right, drawn by layout/fincat_cells.tcl from the kit's device
-generators. Each passes DRC and LVS in its own configuration. The bias splitter and the
-core's wiring are not drawn yet; the estimated wire loads of spice/fincat_core.spice stand
-for the wiring.
+Left to right: the bias splitter (30.3 x 16.5 um), the mirror (27.2 x 15.2 um), the
+comparator (30.2 x 23.6 um), the switch matrix with Cc (60.8 x 55.6 um) and the core that holds
+them (75.2 x 103.0 um), each drawn by its own script in layout/ from the kit's device
+generators. Each passes DRC and LVS in its own configuration, and the whole circuit simulates
+the core extracted as one macro with its wiring (371.5 fF).
 
 ## Limits of use
 
@@ -184,8 +185,8 @@ for the wiring.
 - **Range.** Codes beyond +-1024 (x beyond +-0.625 with the bench sensor) raise OVR. They are
   still computed, and saturate at -2048 and 2047.
 - **Pads.** Capacitance from a pad to AVSS counts as sensor capacitance, so it scales N; only
-  its difference between the two pads moves the offset. The core adds 1.6 fF on each pad
-  side. A pad bridged to the other gives ERR (logic bench).
+  its difference between the two pads moves the offset. The drawn core puts 2.75 fF on each
+  pad, alike on both (design notes, fincat_core). A pad bridged to the other gives ERR (logic bench).
 - **Clock.** 100 MHz sets the 5 ns time step, the 164 us time-out, the 32 us settle and the
   1 us resets. A slower clock keeps the codes' meaning but coarsens the steps, which the
   offset and INL figures assume; a faster one shortens the settle and the resets, which the
@@ -194,26 +195,27 @@ for the wiring.
   28.5 nA for the conversion period to stay within 75 us at x = +0.5. VR holds Cc in
   conversions and draws at most 8.1 fC a conversion (0.15 nA mean), so every code stays
   within one code of an ideal VR behind up to 1 MOhm with 10 pF at the pin (VR load deck,
-  tt, schematic cells).
+  tt, schematic cells, before the warm-up ramp and the drawn core; not rerun since).
 - **Sensor voltage.** Each pad is at 0 V in its reset, ramps to Vr and then floats at Vr
   through the other side's ramp. Its mean-square voltage over a conversion is 0.108 V2 at
   x = 0 and 0.087 to 0.130 V2 at x = +-0.5 (the larger on the side with less capacitance, whose ramp ends first),
-  which sets the electrostatic force on a MEMS electrode (VR load deck, tt, schematic cells).
+  which sets the electrostatic force on a MEMS electrode (VR load deck, tt, schematic cells,
+  not rerun since).
 
 ## Budgets outside the rows
 
 Every row of the specification is met in the run named above. One budget of the plan is
 missed, and one is met with little margin:
 
-- The controller has 2,897 cells (33,034 um2) against a plan of about 400 and a target of
+- The controller has 2,907 cells (33,130 um2) against a plan of about 400 and a target of
   12,000 um2 (doc/design-notes.md).
-- The mirror's share of one crossing's noise is 7.5 ns rms at x = +0.5 (noise bench,
-  extracted, tt, estimate), within its 11 ns block budget.
+- The mirror's share of one crossing's noise is 7.4 ns rms at x = 0 (noise bench, extracted
+  core, tt, estimate), within its 11 ns block budget.
 - The comparator's delay at 10 mV/us is 467 ns at ff, 1.32 V, 85 C with wcs passives, a
   corner crossing outside the sign-off corners (`make crossings`, doc/crossings.md, not rerun
-  for the lean controller, which does not touch the analog blocks), against its 500 ns
+  since the blocks were first drawn), against its 500 ns
   budget.
 
 The plots are drawn by tools/plot_datasheet.py (transfer, INL, noise) from the folders of the
-CI run of commit 67d089a and by tools/plot_layout.py (layout) from the GDS that `make layout`
+CI run of commit 8a42f4c and by tools/plot_layout.py (layout) from the GDS that `make layout`
 writes.

@@ -489,6 +489,15 @@ own column beyond the blocks, path B's mirrored from path A's. What failed on th
   for a shield, and its IIN and ICASC strips (Metal4) over them. Extracted, EN_A to X is
   0.074 fF, and EN_A does not switch during a ramp, so it stays as drawn.
 
+**A schematic-only fault in the drawn bias stopped the deck instead of failing its row.** The
+planted fault circuit_ramp (an IB_RAMP leg of eight units) patched spice/fincat_bias.spice
+alone. With the bias drawn, the model bench's comparator deck ended with an ngspice error,
+and ramp_current gave no value in any corner. Fix: the fault is now a slip in the schematic
+and the layout script alike, the reference diode's units 0.3 um wide where 0.15 um was meant,
+built before the run; ramp_current reads 18.7 to 26.8 nA against at least 28.5 (CI run of
+8a42f4c). The wider units crowd their neighbours (Gat.b, M2.b, V2.c1 in the bias's own DRC),
+which this run does not judge.
+
 **The model and noise decks drove X directly.** Their comparator copies and the noise deck's
 ramp node had X as a net of their own, which a core extracted whole does not offer. Fix: each
 copy is a whole core with PA and SA closed, so X follows a source at PADA; the delay is read
