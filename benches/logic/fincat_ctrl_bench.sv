@@ -187,22 +187,18 @@ module fincat_ctrl_bench;
     endtask
 
     // the controller's sequence, for choosing the moment of a fault; the warm-up ramp before
-    // cal 1 has cal 1 A's phase and path
-    function automatic logic at_ramp(input int phase, input logic b, input logic pair);
+    // cal 1 has cal 1 A's phase and path, and warm tells it apart
+    function automatic logic at_ramp(input int phase, input logic b, input logic pair,
+                                     input logic warm);
         return u_ctrl.state == u_ctrl.S_RAMP && u_ctrl.phase == phase && u_ctrl.path_b == b &&
-               (phase != u_ctrl.P_CAL1 || u_ctrl.pair == pair) && !u_ctrl.warm;
+               (phase != u_ctrl.P_CAL1 || u_ctrl.pair == pair) && u_ctrl.warm == warm;
     endfunction
 
     function automatic logic at_reset(input int phase, input logic b, input logic pair,
-                                      input int t);
+                                      input logic warm, input int t);
         return u_ctrl.state == u_ctrl.S_PRE && u_ctrl.phase == phase && u_ctrl.path_b == b &&
-               (phase != u_ctrl.P_CAL1 || u_ctrl.pair == pair) && u_ctrl.count == t &&
-               !u_ctrl.warm;
-    endfunction
-
-    function automatic logic at_warm_up(input logic ramp, input int t);
-        return u_ctrl.warm && (ramp ? u_ctrl.state == u_ctrl.S_RAMP
-                                    : u_ctrl.state == u_ctrl.S_PRE && u_ctrl.count == t);
+               (phase != u_ctrl.P_CAL1 || u_ctrl.pair == pair) && u_ctrl.warm == warm &&
+               u_ctrl.count == t;
     endfunction
 
     function automatic logic in_reset(input int t);
@@ -274,7 +270,7 @@ module fincat_ctrl_bench;
                                         u_ctrl.path_b ? "B" : "A"));
             else
                 check_monitor(4, sw == ALL_RESET, $sformatf("switches %b before the sequence", sw));
-            if (at_warm_up(1'b0, 0)) cal_starts++;
+            if (at_reset(u_ctrl.P_CAL1, 1'b0, 1'b0, 1'b1, 0)) cal_starts++;
             if (want_count >= 0)
                 check_monitor(5, (want_b ? u_ctrl.t2 : u_ctrl.t1) == want_count,
                               $sformatf("stored %s crossing %0d, CMP rose at %0d half periods",
@@ -349,13 +345,14 @@ module fincat_ctrl_bench;
 
     // CASES
     // Each abort: the sequence stopped at a moment, EN low, then a good calibration and code.
-    task automatic abort_case(input string name, input int phase, input logic b, input logic pair);
+    task automatic abort_case(input string name, input int phase, input logic b, input logic pair,
+                              input logic warm);
         logic ok;
         begin_case({"abort in ", name});
         disable_all();
         set_x(0.25);
         en = 1'b1;
-        `UNTIL(at_ramp(phase, b, pair), FIRST_CODE, ok)
+        `UNTIL(at_ramp(phase, b, pair, warm), FIRST_CODE, ok)
         check(ok, "phase not reached");
         cycles(phase == u_ctrl.P_CAL2 ? 20 : 2 * US);
         disable_all();
@@ -363,21 +360,24 @@ module fincat_ctrl_bench;
         end_case();
     endtask
 
+    // A restart lands in the reset before the warm-up ramp, once.
     task automatic cal_start_case(input string name, input int phase, input logic b,
-                                  input logic pair);
+                                  input logic pair, input logic warm);
         logic ok;
+        int   first;
         begin_case({"cmp high at start of ", name});
         disable_all();
         set_x(-0.25);
         en = 1'b1;
-        `UNTIL(at_reset(phase, b, pair, 50), FIRST_CODE, ok)
+        `UNTIL(at_reset(phase, b, pair, warm, 50), FIRST_CODE, ok)
         check(ok && !err, "phase not reached, or err already high");
+        first = cal_starts;
         stuck(1'b1);
         cycles(60);
         check(err, "err low");
         check(!cal_done, "cal_done high");
         check(u_ctrl.state == u_ctrl.S_PRE && u_ctrl.phase == u_ctrl.P_CAL1 && !u_ctrl.path_b &&
-              !u_ctrl.pair, "calibration not restarted");
+              !u_ctrl.pair && u_ctrl.warm && cal_starts == first + 1, "calibration not restarted");
         release cmp;
         expect_recovery();
         end_case();
@@ -412,7 +412,7 @@ module fincat_ctrl_bench;
         u_afe.cp_b_cal2 = cp;
         set_x(0.0);
         en = 1'b1;
-        `UNTIL(at_reset(u_ctrl.P_CONV, 1'b0, 1'b0, 1) && !cal_done, FIRST_CODE, ok)
+        `UNTIL(at_reset(u_ctrl.P_CONV, 1'b0, 1'b0, 1'b0, 1) && !cal_done, FIRST_CODE, ok)
         ratio = ok ? real'(u_ctrl.t0) / (u_ctrl.ramp2 / 2.0) : 0.0;
         `UNTIL(cal_done || u_ctrl.phase == u_ctrl.P_CAL1, 10, passed)
         passed = passed && cal_done;
@@ -514,26 +514,15 @@ module fincat_ctrl_bench;
             enable_and_convert(0.25);
             end_case();
         end
-        begin
-            begin_case("abort in the warm-up ramp");
-            disable_all();
-            set_x(0.25);
-            en = 1'b1;
-            `UNTIL(at_warm_up(1'b1, 0), FIRST_CODE, ok)
-            check(ok, "no warm-up ramp");
-            cycles(2 * US);
-            disable_all();
-            enable_and_convert(0.25);
-            end_case();
-        end
-        abort_case("cal 1 A, first pair", u_ctrl.P_CAL1, 1'b0, 1'b0);
-        abort_case("cal 1 B, first pair", u_ctrl.P_CAL1, 1'b1, 1'b0);
-        abort_case("cal 1 A, second pair", u_ctrl.P_CAL1, 1'b0, 1'b1);
-        abort_case("cal 1 B, second pair", u_ctrl.P_CAL1, 1'b1, 1'b1);
-        abort_case("cal 2 A", u_ctrl.P_CAL2, 1'b0, 1'b0);
-        abort_case("cal 2 B", u_ctrl.P_CAL2, 1'b1, 1'b0);
-        abort_case("conversion A", u_ctrl.P_CONV, 1'b0, 1'b0);
-        abort_case("conversion B", u_ctrl.P_CONV, 1'b1, 1'b0);
+        abort_case("the warm-up ramp", u_ctrl.P_CAL1, 1'b0, 1'b0, 1'b1);
+        abort_case("cal 1 A, first pair", u_ctrl.P_CAL1, 1'b0, 1'b0, 1'b0);
+        abort_case("cal 1 B, first pair", u_ctrl.P_CAL1, 1'b1, 1'b0, 1'b0);
+        abort_case("cal 1 A, second pair", u_ctrl.P_CAL1, 1'b0, 1'b1, 1'b0);
+        abort_case("cal 1 B, second pair", u_ctrl.P_CAL1, 1'b1, 1'b1, 1'b0);
+        abort_case("cal 2 A", u_ctrl.P_CAL2, 1'b0, 1'b0, 1'b0);
+        abort_case("cal 2 B", u_ctrl.P_CAL2, 1'b1, 1'b0, 1'b0);
+        abort_case("conversion A", u_ctrl.P_CONV, 1'b0, 1'b0, 1'b0);
+        abort_case("conversion B", u_ctrl.P_CONV, 1'b1, 1'b0, 1'b0);
         begin
             begin_case("abort in divide");
             disable_all();
@@ -555,7 +544,7 @@ module fincat_ctrl_bench;
             disable_all();
             set_x(-0.5);
             en = 1'b1;
-            `UNTIL(at_ramp(u_ctrl.P_CONV, 1'b0, 1'b0), FIRST_CODE, ok)
+            `UNTIL(at_ramp(u_ctrl.P_CONV, 1'b0, 1'b0, 1'b0), FIRST_CODE, ok)
             check(ok, "phase not reached");
             cycles(2 * US);
             rst_n = 1'b0;
@@ -590,36 +579,19 @@ module fincat_ctrl_bench;
         expect_recovery();
         end_case();
 
-        begin
-            begin_case("cmp high at start of the warm-up ramp");
-            disable_all();
-            set_x(-0.25);
-            en = 1'b1;
-            `UNTIL(at_warm_up(1'b0, 50), FIRST_CODE, ok)
-            check(ok && !err, "warm-up not reached, or err already high");
-            first = cal_starts;
-            stuck(1'b1);
-            cycles(60);
-            check(err, "err low");
-            check(!cal_done, "cal_done high");
-            check(u_ctrl.warm && u_ctrl.state == u_ctrl.S_PRE && cal_starts == first + 1,
-                  "warm-up not restarted");
-            release cmp;
-            expect_recovery();
-            end_case();
-        end
-        cal_start_case("cal 1 A, first pair", u_ctrl.P_CAL1, 1'b0, 1'b0);
-        cal_start_case("cal 1 B, first pair", u_ctrl.P_CAL1, 1'b1, 1'b0);
-        cal_start_case("cal 1 A, second pair", u_ctrl.P_CAL1, 1'b0, 1'b1);
-        cal_start_case("cal 1 B, second pair", u_ctrl.P_CAL1, 1'b1, 1'b1);
-        cal_start_case("cal 2 A", u_ctrl.P_CAL2, 1'b0, 1'b0);
-        cal_start_case("cal 2 B", u_ctrl.P_CAL2, 1'b1, 1'b0);
+        cal_start_case("the warm-up ramp", u_ctrl.P_CAL1, 1'b0, 1'b0, 1'b1);
+        cal_start_case("cal 1 A, first pair", u_ctrl.P_CAL1, 1'b0, 1'b0, 1'b0);
+        cal_start_case("cal 1 B, first pair", u_ctrl.P_CAL1, 1'b1, 1'b0, 1'b0);
+        cal_start_case("cal 1 A, second pair", u_ctrl.P_CAL1, 1'b0, 1'b1, 1'b0);
+        cal_start_case("cal 1 B, second pair", u_ctrl.P_CAL1, 1'b1, 1'b1, 1'b0);
+        cal_start_case("cal 2 A", u_ctrl.P_CAL2, 1'b0, 1'b0, 1'b0);
+        cal_start_case("cal 2 B", u_ctrl.P_CAL2, 1'b1, 1'b0, 1'b0);
 
         begin_case("time-out in cal 2 A");
         disable_all();
         set_x(0.375);
         en = 1'b1;
-        `UNTIL(at_reset(u_ctrl.P_CAL2, 1'b0, 1'b0, 50), FIRST_CODE, ok)
+        `UNTIL(at_reset(u_ctrl.P_CAL2, 1'b0, 1'b0, 1'b0, 50), FIRST_CODE, ok)
         check(ok && !err, "phase not reached, or err already high");
         stuck(1'b0);
         first = cal_starts;
