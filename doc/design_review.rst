@@ -434,7 +434,8 @@ with an empty HOME under ``env -i``, 1,398 s on 8 cores).
        model decks reaching X through path A and PADA.
      - signoff/fincat_core.toml (DRC, LVS, bench core.sp, row core_path_match) and
        signoff/fincat_bias.toml (row ib_ramp); every row of fincat.toml on the extracted core.
-     - core 75.2 x 103.0 um, 123 devices and 18 ports match, 371.5 fF of wiring;
+     - core 75.2 x 103.0 um, 123 devices and 18 ports match, 371.5 fF of wiring (104 fF
+       more than the blocks alone), 1.82 fF on each pad;
        core_path_match 0.4 ns at most (8 ns); X one Metal3 run of about 34 um, 0.074 fF to the
        mirror's EN_A strip it crosses; every row of fincat.toml met
      - yes; the two offset goals stay pending (R8-1)

@@ -89,7 +89,8 @@ run (extracted, four corners):
 | fincat_comparator | 30.2 x 23.6 | 0 errors, match | td_spread: delay at 10 mV/us less that at 130 mV/us | 294 ns (slow_hot) | 400 ns |
 | fincat_core | 75.2 x 103.0 | 0 errors, 123 devices and 18 ports match | core_path_match: conversion A against conversion B at x = 0 on the core alone | 0.4 ns (tt) | 8 ns |
 
-The core's wiring adds 371.5 fF of extracted capacitance. X is one Metal3 run of about 34 um
+The extracted core carries 371.5 fF of wiring, 104 fF more than its four blocks extracted
+alone (267 fF), and 1.82 fF on each pad, alike. X is one Metal3 run of about 34 um
 from the switch matrix to IOUT and INP; the control lines leave the matrix downward and run in
 mirrored columns outside the blocks to the bottom edge; PADA and PADB leave at the matrix's
 side edges alike (design notes, fincat_core).
@@ -110,7 +111,7 @@ counter 37.7 uW, the CMP synchronisers 21.2 uW, the sequencer 0.01 uW and the re
 1628 codes against 1638.4 ideal; T0/tA 4.4 to 6.2 %; the routed controller has 2,907 cells,
 186 of them flip-flops. The corners' crossings are in doc/crossings.md, the datasheet in
 doc/datasheet.md. The VR load deck (`make vr-load`, tt) was not rerun on the extracted core;
-its figures in the datasheet are from the blocks extracted one by one.
+its figures in the datasheet are from an earlier run with schematic cells.
 
 ## Use
 

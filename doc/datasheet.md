@@ -175,7 +175,8 @@ Left to right: the bias splitter (30.3 x 16.5 um), the mirror (27.2 x 15.2 um), 
 comparator (30.2 x 23.6 um), the switch matrix with Cc (60.8 x 55.6 um) and the core that holds
 them (75.2 x 103.0 um), each drawn by its own script in layout/ from the kit's device
 generators. Each passes DRC and LVS in its own configuration, and the whole circuit simulates
-the core extracted as one macro with its wiring (371.5 fF).
+the core extracted as one macro with its wiring (371.5 fF in all, 104 fF more than the four
+blocks extracted alone).
 
 ## Limits of use
 
@@ -185,8 +186,8 @@ the core extracted as one macro with its wiring (371.5 fF).
 - **Range.** Codes beyond +-1024 (x beyond +-0.625 with the bench sensor) raise OVR. They are
   still computed, and saturate at -2048 and 2047.
 - **Pads.** Capacitance from a pad to AVSS counts as sensor capacitance, so it scales N; only
-  its difference between the two pads moves the offset. The drawn core puts 2.75 fF on each
-  pad, alike on both (design notes, fincat_core). A pad bridged to the other gives ERR (logic bench).
+  its difference between the two pads moves the offset. The drawn core's wiring puts 1.82 fF
+  on each pad, alike on both (extracted core). A pad bridged to the other gives ERR (logic bench).
 - **Clock.** 100 MHz sets the 5 ns time step, the 164 us time-out, the 32 us settle and the
   1 us resets. A slower clock keeps the codes' meaning but coarsens the steps, which the
   offset and INL figures assume; a faster one shortens the settle and the resets, which the

@@ -52,6 +52,7 @@ and CI's 10 samples (seed 1); each cell gives mean and sigma, then the goal, in 
 | 2. and a warm-up ramp, sweep at tmax 20 ns | 0.0043, 0.0078: 0.066 | 0.0047, 0.0270: 0.104 | 0.0065, 0.0154: 0.080 | 0.0100, 0.0198: 0.092 | 0.107 |
 | 3. and CA, CB of 2.0 um units (trial) | | -0.0007, 0.0187: 0.081 | | 0.0124, 0.0285: 0.115 | |
 | kept: warm-up ramp and tmax 20 ns, SA and SB as before | 0.0000, 0.0073: 0.061 | -0.0029, 0.0143: 0.074 | 0.0017, 0.0101: 0.066 | -0.0068, 0.0274: 0.107 | 0.095 |
+| the same, core extracted whole (CI run of 8a42f4c) | 0.0007, 0.0084: 0.064 | -0.0082, 0.0198: 0.091 | -0.0030, 0.0155: 0.077 | 0.0158, 0.0228: 0.105 | 0.107 |
 
 - Attempt 1 cut the spread of the gate current at fast_hot (fincat_switches, below), but on
   CI's samples it moved the worst offset before rounding to 0.049 % FS (slow_cold samples 4
@@ -75,10 +76,12 @@ At fast_hot the mismatch sigma is the larger term, the gate current of SA and SB
 the leakage of the open CA and CB; at slow_cold it is the lags of CA and CB behind Cc, which
 cal 1 adds, and of SA and SB behind the sensor, which it cannot see. Sizes trade one corner
 against the other, so the next cut is a calibration path whose switches into Cc carry no
-current at the crossing. cal_noise falls only with more cal 1 pairs: three would meet every
+current at the crossing. Extracting the core whole draws other samples (the kit draws each
+instance in turn), and on those the worst sample, 0.0495 % FS at fast_hot, also misses its
+goal. cal_noise falls only with more cal 1 pairs: three would meet every
 goal on these samples, but the code's factor of 3 costs two adders (about 2,000 um2 in a quick
 synthesis, past the controller_area row), and four would put the first code past its 300 us at
-slow_hot (236.5 us with the warm-up, about 50 us a pair). The fast_hot figure stays in
+slow_hot (235.2 us with the warm-up, about 50 us a pair). Both goals stay in
 signoff/pending.
 
 **The first cal 1 ramp ran short.** At slow_cold, nominal, the first cal 1 A ramp after the
@@ -91,7 +94,8 @@ pair, the offset at x = 0 by about 0.012 % FS at every corner. Fix: after every 
 restart the controller runs one warm-up ramp on cal 1 A's pattern and does not store its
 crossing, so every cal 1 ramp has the history of a conversion. The four cal 1 ramps now agree
 to the half period, the nominal offsets before rounding are 0 to 0.006 % FS, and the first
-code comes 24 us later (236.5 us at slow_hot).
+code comes about 24 us later (235.2 us at slow_hot on the extracted core, CI run of
+8a42f4c).
 
 ## fincat_switches
 
@@ -403,8 +407,9 @@ Vr until 4 clocks after the store; the buffered copy switches between the two cl
 falling edge, where both are low, and both copies' rising edges are counted and must be equal
 at the end. The deck takes 166 s at slow_cold (163.8 s of analysis against 1,295.8 s) and
 stores the same counts for both copies (A 4715, B 4716 half periods; tt 4208 and 4207).
-With the warm-up ramp the window holds the warm-up and cal 1 A crossings instead (4721 and
-4722 half periods at slow_cold, both copies alike), in 205 s.
+With the warm-up ramp the window holds the warm-up and cal 1 A crossings instead (4690 and
+4691 half periods at slow_cold on the extracted core, both copies alike, 215 s of analysis;
+CI run of 8a42f4c).
 
 **The VR load deck read 2 at x = 0 behind 1 MOhm.** Both x = 0 conversions gave code 2 with
 raw 0. Cause: under uic the VR pin started at 0 V and, behind 1 MOhm and 10 pF, was still
@@ -472,7 +477,7 @@ own column beyond the blocks, path B's mirrored from path A's. What failed on th
   to a stub of the mirror's strip, and the CMP via's overhang sat 0.15 um from OUT's Via1 pad.
   Fix: each via moved along its strip (0.5 and 0.25 um).
 - **VR picked up 1.9 fF from RX.** VR's Metal3 run lay 1 um beside RX's turn. Fix: VR's run on
-  Metal2, 0.92 fF.
+  Metal2: 0.97 fF on the extracted core (CI run of 8a42f4c).
 - **The core bench read 51 ns between conversions A and B on the symmetric schematic.** X ran to
   the rail in 8 us cal 2 windows, so the two conversions had other histories. Fix: 2.5 us cal 2
   windows, the others sized to the slowest corner, and A and B compared only where their
