@@ -21,12 +21,14 @@ module fincat_clock (
     fincat_ctrl #(.SETTLE_CYCLES(SETTLE)) u_an (
         .clk(clk_an), .rst_n(rst_n), .en(en), .cmp(cmp), .sw(sw_an), .en_a(en_a_an),
         .code(unused_code_an), .code_raw(unused_raw_an), .valid(unused_an), .cal_done(),
-        .err(), .ovr()
+        .err(), .ovr(), .ver(1'b0), .clk_s(1'b0), .ph(1'b0), .code_fine(), .ver_en(), .stop(),
+        .kstart(), .trim(), .clkv()
     );
     fincat_ctrl #(.SETTLE_CYCLES(SETTLE)) u_xs (
         .clk(clk_xs), .rst_n(rst_n), .en(en), .cmp(cmp), .sw(unused_sw_xs), .en_a(unused_en_a_xs),
         .code(unused_code_xs), .code_raw(unused_raw_xs), .valid(unused_xs), .cal_done(),
-        .err(), .ovr()
+        .err(), .ovr(), .ver(1'b0), .clk_s(1'b0), .ph(1'b0), .code_fine(), .ver_en(), .stop(),
+        .kstart(), .trim(), .clkv()
     );
 
     // fincat_ctrl's S_RAMP: Verilator can't follow an enum item into a parameterised instance

@@ -32,7 +32,9 @@ module fincat_model_tb;
 
     fincat_ctrl u_ctrl (
         .clk(clk), .rst_n(rst_n), .en(en), .cmp(cmp), .sw(sw), .en_a(en_a), .code(code),
-        .code_raw(code_raw), .valid(valid), .cal_done(cal_done), .err(err), .ovr(ovr)
+        .code_raw(code_raw), .valid(valid), .cal_done(cal_done), .err(err), .ovr(ovr),
+        .ver(1'b0), .clk_s(1'b0), .ph(1'b0), .code_fine(), .ver_en(), .stop(),
+        .kstart(), .trim(), .clkv()
     );
 
     // ---- sequence ----

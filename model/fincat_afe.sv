@@ -248,3 +248,66 @@ module fincat_afe (
     // after a fall on a running ramp (charge shared away below VR) the rise is scheduled again
     always @(negedge CMP) if (ramping && EN_A) update();
 endmodule
+
+// fincat_vernier: real-number model of the vernier ring, its start latch and phase detector.
+module fincat_vernier (
+    input  real       AVDD, AVSS,  // supply, V
+    input  wire       EN,
+    input  wire       CMP,
+    input  wire       KSTART,
+    input  wire       STOP,
+    input  wire [3:0] TRIM,
+    input  wire       CLKV,
+    output logic      CLK_S = 1'b0,
+    output logic      PH = 1'b0
+);
+    function automatic real arg(input string name, input real fallback);
+        real value;
+        if ($value$plusargs({"fincat_", name, "=%g"}, value)) return value;
+        return fallback;
+    endfunction
+
+    // PARAMETERS
+    // T_S(TRIM) = ts_slow / (1 + ts_gain TRIM); the start delay from CMP or KSTART to the first
+    // CLK_S rising edge; the detector samples CLKV setup before that edge and shows it at PH
+    // clock_to_q after it.
+    real ts_slow    = arg("ts_slow",    12.0e-9);       // T_S at TRIM = 0, s
+    real ts_gain    = arg("ts_gain",    0.020);         // period step a trim count, relative
+    real start      = arg("ring_start", 2.3e-9);        // s
+    real setup      = arg("ph_setup",   0.05e-9);       // s
+    real clock_to_q = arg("ph_cq",      0.15e-9);       // s
+    real scale      = 1.0;                              // period drift that a bench applies
+
+    function automatic real period_ns(input logic [3:0] trim);
+        return scale * ts_slow / (1.0 + ts_gain * trim) * 1.0e9;
+    endfunction
+
+    // START LATCH
+    // STOP is dominant; CMP or KSTART set the latch, which holds after they fall.
+    logic running = 1'b0;
+    always @(EN or STOP or CMP or KSTART)
+        if (!EN || STOP)       running = 1'b0;
+        else if (CMP || KSTART) running = 1'b1;
+
+    // RING AND DETECTOR
+    // Each edge is checked against the latch before it is given, so STOP leaves no edge after
+    // the one in flight.
+    logic sample;
+    real  half_ns;
+    always begin
+        wait (running);
+        half_ns = period_ns(TRIM) / 2.0;
+        #((start - setup) * 1.0e9);
+        while (running) begin
+            sample = CLKV;
+            #(setup * 1.0e9);
+            if (!running) break;
+            CLK_S = 1'b1;
+            #(clock_to_q * 1.0e9) PH = sample;
+            #(half_ns - clock_to_q * 1.0e9) CLK_S = 1'b0;
+            #(half_ns - setup * 1.0e9);
+        end
+        CLK_S = 1'b0;
+        wait (!running);
+    end
+endmodule

@@ -2,18 +2,23 @@
 `default_nettype none
 
 module fincat_ctrl_reset;
-    logic       clk, rst_n, en, cmp;
+    logic       clk, rst_n, en, cmp, ver, clk_s, ph;
     wire [9:0]  sw;
-    wire        en_a, valid, cal_done, err, ovr;
+    wire        en_a, valid, cal_done, err, ovr, ver_en, stop, kstart, clkv;
     wire [11:0] code, code_raw;
+    wire [15:0] code_fine;
+    wire [3:0]  trim;
 
     fincat_ctrl u_ctrl (
         .clk(clk), .rst_n(rst_n), .en(en), .cmp(cmp), .sw(sw), .en_a(en_a), .code(code),
-        .code_raw(code_raw), .valid(valid), .cal_done(cal_done), .err(err), .ovr(ovr)
+        .code_raw(code_raw), .valid(valid), .cal_done(cal_done), .err(err), .ovr(ovr),
+        .ver(ver), .clk_s(clk_s), .ph(ph), .code_fine(code_fine), .ver_en(ver_en), .stop(stop),
+        .kstart(kstart), .trim(trim), .clkv(clkv)
     );
 
-    wire [38:0] outputs = {sw, en_a, code, code_raw, valid, cal_done, err, ovr};
-    logic [38:0] unknown = '0;   // output bits seen x or z from reset on
+    wire [63:0] outputs = {sw, en_a, code, code_raw, valid, cal_done, err, ovr, code_fine, ver_en,
+                           stop, kstart, trim, clkv};
+    logic [63:0] unknown = '0;   // output bits seen x or z from reset on
     logic        sampling = 1'b0;
     logic        clock_on = 1'b0;
 
@@ -55,12 +60,18 @@ module fincat_ctrl_reset;
         clk = 1'bx;
         en = 1'bx;
         cmp = 1'bx;
+        ver = 1'bx;
+        clk_s = 1'bx;
+        ph = 1'bx;
         #1;
         sampling = 1'b1;
         #200;
         clk = 1'b0;
         en = 1'b0;
         cmp = 1'b0;
+        ver = 1'b0;
+        clk_s = 1'b0;
+        ph = 1'b0;
         clock_on = 1'b1;
         #100;
         rst_n = 1'b1;

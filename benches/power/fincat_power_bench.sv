@@ -31,8 +31,11 @@ module fincat_power_bench;
     logic [9:0] afe_sw = '0;
     logic       afe_en_a = 1'b0;
     wire [9:0]  sw;
-    wire        en_a, valid, cal_done, err, ovr;
+    wire        en_a, valid, cal_done, err, ovr, ver_en, stop, kstart, clkv;
     wire [11:0] code, code_raw;
+    wire [15:0] code_fine;
+    wire [3:0]  trim;
+    logic       ver = 1'b0, clk_s = 1'b0, ph = 1'b0;   // today's mode: the vernier idle
 
     always #5 clk = ~clk;
 
@@ -43,7 +46,9 @@ module fincat_power_bench;
 
     fincat_ctrl u_ctrl (
         .clk(clk), .rst_n(rst_n), .en(en), .cmp(cmp), .sw(sw), .en_a(en_a), .code(code),
-        .code_raw(code_raw), .valid(valid), .cal_done(cal_done), .err(err), .ovr(ovr)
+        .code_raw(code_raw), .valid(valid), .cal_done(cal_done), .err(err), .ovr(ovr),
+        .ver(ver), .clk_s(clk_s), .ph(ph), .code_fine(code_fine), .ver_en(ver_en), .stop(stop),
+        .kstart(kstart), .trim(trim), .clkv(clkv)
     );
 
     // RETIMING
