@@ -4,7 +4,8 @@ CORNER ?= tt
 
 RTL     := rtl/fincat_ctrl.sv rtl/fincat_clock_gate.sv
 COSIM   := $(BUILD)/cosim/fincat_cosim.so $(BUILD)/cosim-clock/fincat_clock.so \
-           $(BUILD)/cosim-point/fincat_point.so $(BUILD)/cosim-vr/fincat_vr.so
+           $(BUILD)/cosim-point/fincat_point.so $(BUILD)/cosim-vr/fincat_vr.so \
+           $(BUILD)/cosim-ver/fincat_ver.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -28,10 +29,12 @@ cosim: $(COSIM)
 # ngspice's vlnggen runs Verilator and builds the library that d_cosim loads. It takes its
 # output's name from a .v file and passes every argument to Verilator, so a generated
 # top file includes the sources.
-$(BUILD)/cosim/fincat_cosim.so: $(RTL) benches/fincat_cosim.sv
+LOGIC   := $(RTL) benches/fincat_bench_logic.sv
+$(BUILD)/cosim/fincat_cosim.so: $(LOGIC) benches/fincat_cosim.sv
 $(BUILD)/cosim-clock/fincat_clock.so: $(RTL) benches/fincat_clock.sv
-$(BUILD)/cosim-point/fincat_point.so: $(RTL) benches/fincat_cosim.sv benches/fincat_point.sv
-$(BUILD)/cosim-vr/fincat_vr.so: $(RTL) benches/fincat_cosim.sv benches/fincat_vr.sv
+$(BUILD)/cosim-point/fincat_point.so: $(LOGIC) benches/fincat_cosim.sv benches/fincat_point.sv
+$(BUILD)/cosim-vr/fincat_vr.so: $(LOGIC) benches/fincat_cosim.sv benches/fincat_vr.sv
+$(BUILD)/cosim-ver/fincat_ver.so: $(LOGIC) benches/fincat_ver.sv
 $(COSIM):
 	@rm -rf $(dir $@) && mkdir -p $(dir $@)
 	printf '`include "%s"\n' $(abspath $^) > $(basename $@).v

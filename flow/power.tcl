@@ -41,6 +41,9 @@ read_liberty $env(POWER_LIB)
 read_verilog $results/6_final.v
 link_design fincat_ctrl
 read_sdc $results/6_final.sdc
+# CLK_S is the vernier ring, held low in today's mode; as an SDC clock its tree would take the
+# clock's activity in place of the run's, so its activity comes from the VCD alone.
+delete_clock [get_clocks clk_s]
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 

@@ -268,18 +268,25 @@ module fincat_vernier (
     endfunction
 
     // PARAMETERS
-    // T_S(TRIM) = ts_slow / (1 + ts_gain TRIM); the start delay from CMP or KSTART to the first
-    // CLK_S rising edge; the detector samples CLKV setup before that edge and shows it at PH
-    // clock_to_q after it.
-    real ts_slow    = arg("ts_slow",    12.0e-9);       // T_S at TRIM = 0, s
-    real ts_gain    = arg("ts_gain",    0.020);         // period step a trim count, relative
-    real start      = arg("ring_start", 2.3e-9);        // s
-    real setup      = arg("ph_setup",   0.05e-9);       // s
-    real clock_to_q = arg("ph_cq",      0.15e-9);       // s
-    real scale      = 1.0;                              // period drift that a bench applies
+    // Defaults: the vernier's block bench at tt (schematic). The ring's period at each trim,
+    // its first period (longer where the start edge is sharper than the ring's own), the
+    // start delay from CMP or KSTART to the first CLK_S rising edge; the detector samples
+    // CLKV setup before that edge and shows it at PH clock_to_q after it.
+    real period [16] = '{12.350e-9, 11.943e-9, 11.536e-9, 11.129e-9, 10.722e-9, 10.315e-9,
+                         9.908e-9, 9.501e-9, 9.094e-9, 8.687e-9, 8.280e-9, 7.873e-9,
+                         7.466e-9, 7.059e-9, 6.652e-9, 6.245e-9};     // T_S(TRIM), s
+    real first_extra = arg("ring_first_extra", 0.0);          // first period less T_S, s
+    real start      = arg("ring_start", 1.80e-9);                 // s
+    real setup      = arg("ph_setup",   0.095e-9);                 // s
+    real clock_to_q = arg("ph_cq",      0.15e-9);                  // s
+    real scale      = 1.0;                                         // period drift that a bench applies
+
+    initial
+        for (int i = 0; i < 16; i++)
+            period[i] = arg($sformatf("ring_period%0d", i), period[i]);
 
     function automatic real period_ns(input logic [3:0] trim);
-        return scale * ts_slow / (1.0 + ts_gain * trim) * 1.0e9;
+        return scale * period[trim] * 1.0e9;
     endfunction
 
     // START LATCH
@@ -293,10 +300,11 @@ module fincat_vernier (
     // Each edge is checked against the latch before it is given, so STOP leaves no edge after
     // the one in flight.
     logic sample;
-    real  half_ns;
+    real  half_ns, extra_ns;
     always begin
         wait (running);
-        half_ns = period_ns(TRIM) / 2.0;
+        half_ns  = period_ns(TRIM) / 2.0;
+        extra_ns = first_extra * 1.0e9;
         #((start - setup) * 1.0e9);
         while (running) begin
             sample = CLKV;
@@ -305,7 +313,8 @@ module fincat_vernier (
             CLK_S = 1'b1;
             #(clock_to_q * 1.0e9) PH = sample;
             #(half_ns - clock_to_q * 1.0e9) CLK_S = 1'b0;
-            #(half_ns - setup * 1.0e9);
+            #(half_ns + extra_ns - setup * 1.0e9);
+            extra_ns = 0.0;
         end
         CLK_S = 1'b0;
         wait (!running);

@@ -23,7 +23,7 @@ module fincat_ctrl #(
     output reg         cal_done,
     output reg         err,
     output reg         ovr,       // |CODE| > 1024: set with each CODE, held until the next
-    output reg  [15:0] code_fine, // round(32768 N), with each CODE
+    output reg  [15:0] code_fine, // vernier mode: round(32768 N), with each CODE; else 16 CODE
     output wire        ver_en,    // vernier enable
     output wire        stop,
     output reg         kstart,
@@ -36,7 +36,8 @@ module fincat_ctrl #(
     localparam int TW = TB + 2;               // signed sums and differences of crossing times
 
     // The divider takes its steps from the period counter in the reset after a conversion's
-    // B crossing: CODE at count 14, CODE_RAW at 27, CODE_FINE at 44. In vernier mode the
+    // B crossing: CODE at count 14, CODE_RAW at 27 and, in vernier mode, CODE_FINE at 44 (in
+    // today's mode CODE_FINE is 16 CODE, so VALID keeps its time). In vernier mode the
     // crossing's residue is read at V_READ and turned into vernier units by V_OPS, and the
     // calibration sums and the divider follow from there.
     localparam int CAL_LAST = 14, RAW_LAST = 27, FINE_LAST = 44;
@@ -127,13 +128,15 @@ module fincat_ctrl #(
     // Each clock domain below is clocked only where its registers change: the sequencer on
     // these events, the stored counts on a crossing or on the arithmetic in the two clocks
     // after one, the divider through its steps.
-    wire [CW-1:0] ops_at = ver_q ? CW'(V_OPS) : CW'(0);
-    wire [CW-1:0] last_at = ver_q ? CW'(V_RESET_CYCLES - 1) : CW'(RESET_CYCLES - 1);
+    // a count of the reset, from the crossing in today's mode and from V_OPS in vernier mode,
+    // and n counts before the reset's end
+`define AT_OP(n) (ver_q ? count == CW'(V_OPS + (n)) : count == CW'(n))
+`define AT_END(n) (ver_q ? count == CW'(V_RESET_CYCLES - 1 - (n)) : count == CW'(RESET_CYCLES - 1 - (n)))
     wire in_pre     = run && state == S_PRE;
     wire settle_end = run && state == S_SETTLE && count == CW'(SETTLE_CYCLES - 1);
-    wire check_cal  = in_pre && phase == P_CONV && !cal_done && count == ops_at + 1'b1;
-    wire sensors_off = in_pre && phase != P_CONV && count == last_at - 1'b1;
-    wire ramp_start = in_pre && phase != P_CAL0 && count == last_at;
+    wire check_cal  = in_pre && phase == P_CONV && !cal_done && `AT_OP(1);
+    wire sensors_off = in_pre && phase != P_CONV && `AT_END(1);
+    wire ramp_start = in_pre && phase != P_CAL0 && `AT_END(0);
     wire ramp_end   = run && state == S_RAMP && (cmp_seen || timeout);
     wire cal_lost   = ramp_end && timeout && phase != P_CONV;
     wire stored     = ramp_end && !cal_lost && !warm;
@@ -173,9 +176,9 @@ module fincat_ctrl #(
     wire cal_ok;
     wire op_ramp2, op_delta2, op_t0;
     wire div_busy = div_start || dstate != D_IDLE || valid || v_step;
-    wire cal_last  = dstate == D_CAL && count == ops_at + CW'(CAL_LAST);
-    wire raw_last  = dstate == D_RAW && count == ops_at + CW'(RAW_LAST);
-    wire fine_last = dstate == D_FINE && count == ops_at + CW'(FINE_LAST);
+    wire cal_last  = dstate == D_CAL && `AT_OP(CAL_LAST);
+    wire raw_last  = dstate == D_RAW && `AT_OP(RAW_LAST);
+    wire fine_last = dstate == D_FINE && `AT_OP(FINE_LAST);
     reg  v_arm, v_clear, v_hold, v_mode_k;
 
     // The kit's latch-based cell in synthesis, so every gate is a cell of its own name in the
@@ -205,7 +208,7 @@ module fincat_ctrl #(
     `FINCAT_GATE(gate_t0, clk_store, op_t0, clk_t0)
     `FINCAT_GATE(gate_code, clk_div, cal_last, clk_code)
     `FINCAT_GATE(gate_raw, clk_div, raw_last, clk_raw)
-    `FINCAT_GATE(gate_fine, clk_div, fine_last, clk_fine)
+    `FINCAT_GATE(gate_fine, clk_div, ver_q ? fine_last : raw_last, clk_fine)
 
     // CMP SYNCHRONISERS
     always_ff @(posedge clk_count or negedge rst_ok)
@@ -415,10 +418,9 @@ module fincat_ctrl #(
     wire after_pair2_b = in_pre && phase == P_CAL2 && !path_b;
     wire after_cal2_b  = in_pre && phase == P_CONV && !path_b && !cal_done;
 
-    assign op_ramp2  = (after_cal1_a && count == ops_at) || check_cal;
-    assign op_delta2 = (after_pair1_b && count == ops_at) ||
-                       (after_pair2_b && (count == ops_at || count == ops_at + 1'b1));
-    assign op_t0     = after_cal2_b && count == ops_at;
+    assign op_ramp2  = (after_cal1_a && `AT_OP(0)) || check_cal;
+    assign op_delta2 = (after_pair1_b && `AT_OP(0)) || (after_pair2_b && (`AT_OP(0) || `AT_OP(1)));
+    assign op_t0     = after_cal2_b && `AT_OP(0);
 
     // Vernier units: the divider's register accumulates K (periods + c) over K's seven bits,
     // MSB first, and the last step subtracts j into the crossing's count.
@@ -523,7 +525,7 @@ module fincat_ctrl #(
     // behind them; a 13-step dividend is loaded four bits up, so its quotient ends in the low
     // bits too.
     wire                 load_raw  = cal_last;
-    wire                 load_fine = raw_last;
+    wire                 load_fine = raw_last && ver_q;
     wire                 loading   = dstate == D_LOAD || load_raw || load_fine;
     wire signed [DW-1:0] num_load = load_raw ? num_raw : num_cal;
     wire        [DW-1:0] den_load = load_raw ? den_raw : den_cal;
@@ -560,7 +562,13 @@ module fincat_ctrl #(
                 D_LOAD: if (in_window) dstate <= D_CAL;
                         else           dstate <= D_IDLE;   // no code: ERR is set
                 D_CAL:  if (cal_last) dstate <= D_RAW;
-                D_RAW:  if (raw_last) dstate <= D_FINE;
+                D_RAW:  if (raw_last) begin
+                    if (ver_q) dstate <= D_FINE;
+                    else begin
+                        valid <= 1'b1;
+                        dstate <= D_IDLE;
+                    end
+                end
                 default: if (fine_last) begin
                     valid <= 1'b1;
                     dstate <= D_IDLE;
@@ -580,8 +588,9 @@ module fincat_ctrl #(
         if (!rst_ok) code_raw <= '0;
         else         code_raw <= signed_code(neg, big, quotient[12:0]);
     always_ff @(posedge clk_fine or negedge rst_ok)
-        if (!rst_ok) code_fine <= '0;
-        else         code_fine <= signed_fine(neg, big, quotient);
+        if (!rst_ok)     code_fine <= '0;
+        else if (ver_q)  code_fine <= signed_fine(neg, big, quotient);
+        else             code_fine <= {code, 4'b0};
 
     // VERNIER CONTROL
     // Before each ramp the ring is armed (STOP low) while CMP is low, so CMP's rise starts it;
@@ -642,5 +651,7 @@ module fincat_ctrl #(
 endmodule
 
 `undef FINCAT_GATE
+`undef AT_OP
+`undef AT_END
 
 `default_nettype wire

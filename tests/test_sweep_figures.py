@@ -164,3 +164,69 @@ def test_main_prints_name_value_lines(capsys):
     lines = capsys.readouterr().out.strip().split("\n")
     assert "first_code_us = 195" in lines
     assert all(re.fullmatch(r"\w+ = \S+", line) for line in lines)
+
+
+VERNIER = Path(__file__).parent / "cases" / "sweep_vernier_known.log"
+
+
+def vernier_known():
+    return VERNIER.read_text()
+
+
+def test_vernier_known_answers():
+    got = sf.figures(vernier_known(), 1e8, vernier=True)
+    # the counts are the half-period case's times 8 (K = 16: 5 ns is 8 units), so the times
+    # and the offsets before rounding are the same
+    assert got["ta_ns"] == pytest.approx(23010.0)
+    assert got["t0_ns"] == pytest.approx(6100.0)
+    assert got["offset_cal_fine_lsb"] == pytest.approx(2048 * 3 / 1813, rel=1e-9)
+    assert got["k"] == 16 and got["trim"] == 5
+    # fine span 13125 - (-13088); fine code 54 at x = 0; the largest miss from the fine line,
+    # 54.75 at x = -0.25
+    assert got["fs_fine"] == 26213
+    assert got["offset_fine_code_pct_fs"] == pytest.approx(100 * 54 / 26213, rel=1e-9)
+    assert got["inl_fine_pct_fs"] == pytest.approx(100 * 54.75 / 26213, rel=1e-9)
+
+
+def test_vernier_counts_replace_the_half_periods():
+    # the x = 0 A crossing 32 units (4 half periods) earlier: 2048 (1526 - 1503 - 24) / 1809,
+    # so code -1, raw 2048 x 23 / 3029 = 15.6 and fine -18.1
+    text = vernier_known().replace("path=A vt=12240", "path=A vt=12208", 1)
+    text = text.replace("xq=0 code=3 raw=18 fine=54", "xq=0 code=-1 raw=16 fine=-18", 1)
+    got = sf.figures(text, 1e8, vernier=True)
+    assert got["offset_cal_signed_pct_fs"] == pytest.approx(-100 * 2048 / 1809 / 1638, rel=1e-9)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("path=A vt=12240 k=16 ok=1", "path=B vt=12240 k=16 ok=1"),   # residue on the other path
+    ("path=A vt=12240 k=16 ok=1", "path=A vt=12240 k=17 ok=1"),   # another K
+    ("path=A vt=12240 k=16 ok=1", "path=A vt=12240 k=16 ok=0"),   # residue lost
+    ("trim=5 k=16", "trim=5 k=70"),                               # K outside 8..64
+    ("xq=0 code=3 raw=18 fine=54", "xq=0 code=3 raw=18 fine=45"), # fine code not the counts'
+    ("xq=0 code=3 raw=18 fine=54", "xq=0 code=3 raw=18"),         # no fine code
+])
+def test_vernier_logs_that_do_not_add_up_fail(old, new):
+    text = vernier_known()
+    assert old in text
+    with pytest.raises(sf.SweepError):
+        sf.figures(text.replace(old, new, 1), 1e8, vernier=True)
+
+
+def test_vernier_residue_missing_fails():
+    text = "\n".join(line for line in vernier_known().split("\n") if "vt=12240" not in line)
+    with pytest.raises(sf.SweepError, match="residue"):
+        sf.figures(text, 1e8, vernier=True)
+
+
+def test_vernier_needs_one_cal0():
+    text = vernier_known()
+    line = next(l for l in text.split("\n") if l.startswith("fincat_bench: cal0"))
+    with pytest.raises(sf.SweepError, match="cal 0"):
+        sf.figures(text.replace(line, line + "\n" + line), 1e8, vernier=True)
+    with pytest.raises(sf.SweepError, match="cal 0"):
+        sf.figures(text.replace(line + "\n", ""), 1e8, vernier=True)
+
+
+def test_vernier_log_read_in_todays_mode_fails():
+    with pytest.raises(sf.SweepError):
+        sf.figures(vernier_known(), 1e8)

@@ -38,7 +38,7 @@ def _number(text, what):
         raise SweepError(f"{what}: '{text}' is no number") from None
 
 
-def read_events(text):
+def read_events(text, vernier=False):
     """[(kind, {field: value})] of the bench lines, in order."""
     events = []
     wanted = {
@@ -48,6 +48,10 @@ def read_events(text):
         "ramp": {"t_ns", "phase", "path", "hp", "timeout"},
         "code": {"k", "t_ns", "xq", "code", "raw", "err", "cal_done"},
     }
+    if vernier:
+        wanted["code"] = wanted["code"] | {"fine"}
+        wanted["residue"] = {"t_ns", "path", "vt", "k", "ok"}
+        wanted["cal0"] = {"t_ns", "trim", "k"}
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
         if not line.startswith("fincat_bench:"):
@@ -70,18 +74,58 @@ def read_events(text):
     return events
 
 
-def figures(text, fclk=1e8):
-    """The sweep's figures from the log's text."""
+def vernier_counts(after):
+    """The events with each stored crossing's count in vernier units, and K.
+
+    Each crossing is followed, before the next ramp, by its residue line on the same path;
+    its vt takes the place of hp."""
+    cal0 = [fields for kind, fields in after if kind == "cal0"]
+    if len(cal0) != 1:
+        raise SweepError(f"the second enable needs one cal 0 result, not {len(cal0)}")
+    k = cal0[0]["k"]
+    if not 8 <= k <= 64:
+        raise SweepError(f"cal 0 took K = {k}, outside 8..64")
+    out = []
+    pending = None
+    for kind, fields in after:
+        if kind == "ramp":
+            if pending is not None:
+                raise SweepError(f"the crossing at t_ns={pending['t_ns']} has no residue line")
+            pending = dict(fields)
+            continue
+        if kind == "residue":
+            if pending is None or fields["path"] != pending["path"]:
+                raise SweepError(f"the residue at t_ns={fields['t_ns']} follows no crossing of its path")
+            if fields["k"] != k:
+                raise SweepError(f"the residue at t_ns={fields['t_ns']} was taken with K = {fields['k']}, not {k}")
+            if not fields["ok"] and not pending["timeout"]:
+                raise SweepError(f"the crossing at t_ns={pending['t_ns']} lost its residue")
+            pending["hp"] = fields["vt"]
+            out.append(("ramp", pending))
+            pending = None
+            continue
+        if kind == "code" and pending is not None:
+            raise SweepError(f"the crossing at t_ns={pending['t_ns']} has no residue before the code")
+        out.append((kind, fields))
+    return out, k, cal0[0]["trim"]
+
+
+def figures(text, fclk=1e8, vernier=False):
+    """The sweep's figures from the log's text; in vernier mode the counts are in T/K."""
     if not fclk > 0:
         raise SweepError(f"fclk {fclk} is not a frequency")
     half_ns = 0.5e9 / fclk
-    events = read_events(text)
+    events = read_events(text, vernier)
     enables = [i for i, (kind, _) in enumerate(events) if kind == "enable"]
     aborts = [i for i, (kind, _) in enumerate(events) if kind == "abort"]
     if len(enables) != 2 or len(aborts) != 1 or not enables[0] < aborts[0] < enables[1]:
         raise SweepError("the log needs an enable, an abort and a second enable, in that order")
     after = events[enables[1] + 1:]
     t_enable = events[enables[1]][1]["t_ns"]
+    unit_ns = half_ns
+    if vernier:
+        after, k, trim = vernier_counts(after)
+        unit_ns = 2 * half_ns / k
 
     codes = [fields for kind, fields in after if kind == "code"]
     if not codes:
@@ -129,7 +173,7 @@ def figures(text, fclk=1e8):
     ta_hp = sum(ramp["hp"] for ramp in cal1 if ramp["path"] == "A") / 2
     tb_hp = sum(ramp["hp"] for ramp in cal1 if ramp["path"] == "B") / 2
     t0_hp = sum(ramp["hp"] for ramp in cal2)
-    ta, tb, t0 = ta_hp * half_ns, tb_hp * half_ns, t0_hp * half_ns
+    ta, tb, t0 = ta_hp * unit_ns, tb_hp * unit_ns, t0_hp * unit_ns
 
     # the conversion of the code at x = 0: the last A and B crossings before it
     before = [fields for kind, fields in after if kind == "ramp" and fields["t_ns"] <= zero["t_ns"]]
@@ -140,12 +184,32 @@ def figures(text, fclk=1e8):
     t1, t2 = before[-2]["hp"], before[-1]["hp"]
     fine_cal = 2048 * (t1 - t2 - (ta_hp - tb_hp)) / (t1 + t2 - t0_hp)
     fine_raw = 2048 * (t1 - t2) / (t1 + t2)
-    for name, fine, code in (("code", fine_cal, zero["code"]), ("raw", fine_raw, zero["raw"])):
+    checks = [("code", fine_cal, zero["code"]), ("raw", fine_raw, zero["raw"])]
+    if vernier:
+        checks.append(("fine", 16 * fine_cal, zero["fine"]))
+    for name, fine, code in checks:
         if abs(fine - code) > 0.5 + 1e-9:
             raise SweepError(f"the stored counts at x = 0 give {fine:.3f}, which does not round to {name}={code}")
 
     index = codes.index(second_top)
-    return {
+    extra = {}
+    if vernier:
+        fs_fine = top["fine"] - bottom["fine"]
+        if fs_fine <= 0:
+            raise SweepError(f"the fine span is {fs_fine}: the fine codes do not rise with x")
+        inl_fine = 0.0
+        for code in codes:
+            x = code["xq"] / 4
+            line = bottom["fine"] + (x - FS_X[0]) / (FS_X[1] - FS_X[0]) * fs_fine
+            inl_fine = max(inl_fine, abs(code["fine"] - line))
+        extra = {
+            "fs_fine": fs_fine,
+            "offset_fine_code_pct_fs": 100 * abs(zero["fine"]) / fs_fine,
+            "inl_fine_pct_fs": 100 * inl_fine / fs_fine,
+            "k": k,
+            "trim": trim,
+        }
+    return extra | {
         "first_code_us": (times[0] - t_enable) / 1e3,
         "conv_us": (times[index] - times[index - 1]) / 1e3,
         "fs_codes": fs,
@@ -183,8 +247,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("log")
     parser.add_argument("--fclk", type=float, default=float(os.environ.get("SIGNOFF_FCLK", 1e8)))
+    parser.add_argument("--vernier", action="store_true", help="the vernier sweep's log")
     args = parser.parse_args(argv)
-    return print_figures("sweep_figures", args.log, lambda text: figures(text, args.fclk), SweepError)
+    return print_figures("sweep_figures", args.log,
+                         lambda text: figures(text, args.fclk, args.vernier), SweepError)
 
 
 if __name__ == "__main__":

@@ -90,7 +90,8 @@ task automatic check_code();
     delta  = delta2 / 2.0;
     want     = code_of(2048.0 * (t1 - t2 - delta) / (t1 + t2 - t0));
     want_raw = code_of(2048.0 * (t1 - t2) / real'(t1 + t2));
-    want_fine = fine_of(32768.0 * (t1 - t2 - delta) / (t1 + t2 - t0));
+    want_fine = u_ctrl.ver_q ? fine_of(32768.0 * (t1 - t2 - delta) / (t1 + t2 - t0))
+                             : 16 * $signed(code);
     check($signed(code) == want,
           $sformatf("code %0d, the counts give %0d", $signed(code), want));
     check($signed(code_fine) == want_fine,

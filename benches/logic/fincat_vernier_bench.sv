@@ -50,9 +50,9 @@ module fincat_vernier_bench;
     `include "fincat_bench_checks.svh"
 
     // RING SETTINGS
-    // T_S(TRIM) = ts_slow / (1 + ts_gain TRIM). A setting names the K that trim 1 gives, with
-    // trim 0 below K = 8, so the search takes trim 1.
-    real  ts_slow, ts_gain;
+    // The model's periods as it starts, and settings that put K at trim 1 with trim 0 below
+    // K = 8, so the search takes trim 1.
+    real  periods [16];
     logic ring_moved = 1'b0;       // the ring's period moved since cal 0
 
     function automatic real d0_ns();
@@ -60,34 +60,27 @@ module fincat_vernier_bench;
     endfunction
 
     task automatic ring_defaults();
-        u_ring.ts_slow = ts_slow;
-        u_ring.ts_gain = ts_gain;
-        u_ring.scale   = 1.0;
+        for (int t = 0; t < 16; t++) u_ring.period[t] = periods[t];
+        u_ring.scale = 1.0;
     endtask
 
+    // Trims 2 and up 3 % faster each, below the clock's period soon after trim 1.
     task automatic ring_at_trim1(input real k_trim1, input real k_trim0);
-        real slow, fast;
-        slow = PERIOD_NS * (1.0 + 1.0 / k_trim0);
-        fast = PERIOD_NS * (1.0 + 1.0 / k_trim1);
-        u_ring.ts_slow = slow * 1.0e-9;
-        u_ring.ts_gain = slow / fast - 1.0;
-        u_ring.scale   = 1.0;
+        u_ring.period[0] = PERIOD_NS * (1.0 + 1.0 / k_trim0) * 1.0e-9;
+        u_ring.period[1] = PERIOD_NS * (1.0 + 1.0 / k_trim1) * 1.0e-9;
+        for (int t = 2; t < 16; t++) u_ring.period[t] = u_ring.period[t - 1] / 1.03;
+        u_ring.scale = 1.0;
     endtask
+
+    function automatic real k_of(input int t);
+        return PERIOD_NS / (u_ring.scale * u_ring.period[t] * 1.0e9 - PERIOD_NS);
+    endfunction
 
     // The trim that cal 0 should take: the first after one whose K is below 8.
     function automatic int expected_trim();
-        real k_here;
-        for (int t = 1; t < 16; t++) begin
-            k_here = PERIOD_NS / (u_ring.scale * u_ring.ts_slow / (1.0 + u_ring.ts_gain * t) *
-                                  1.0e9 - PERIOD_NS);
-            if (k_here >= 8.0) return t;
-        end
+        for (int t = 1; t < 16; t++)
+            if (k_of(t) >= 8.0 && k_of(t - 1) > 0.0 && k_of(t - 1) < 8.0) return t;
         return -1;
-    endfunction
-
-    function automatic real k_of(input int t);
-        return PERIOD_NS / (u_ring.scale * u_ring.ts_slow / (1.0 + u_ring.ts_gain * t) * 1.0e9 -
-                            PERIOD_NS);
     endfunction
 
     // MONITORS
@@ -212,8 +205,7 @@ module fincat_vernier_bench;
         logic ok, got;
         int   first, k_before, last;
 
-        ts_slow = u_ring.ts_slow;
-        ts_gain = u_ring.ts_gain;
+        for (int t = 0; t < 16; t++) periods[t] = u_ring.period[t];
         set_x(0.0);
         cycles(10);
         rst_n = 1'b1;
@@ -299,8 +291,7 @@ module fincat_vernier_bench;
         // slower one; the search refuses it
         begin_case("T_S below T at the first trim");
         disable_all();
-        u_ring.ts_slow = 9.5e-9;
-        u_ring.ts_gain = 0.01;
+        for (int t = 0; t < 16; t++) u_ring.period[t] = (9.5e-9) / (1.0 + 0.01 * t);
         set_x(0.0);
         en = 1'b1;
         expect_restarts(FIRST_CODE);
