@@ -20,7 +20,7 @@ CORE_GDS := $(BUILD)/layout/fincat_core.gds
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim layout sweep noise vr-load crossings test pytest signoff lint clean
+.PHONY: all cosim layout sweep sweep-vernier-corners noise vr-load crossings test pytest signoff lint clean
 
 all: cosim layout
 
@@ -65,6 +65,19 @@ lint: $(RTL)
 sweep: cosim layout
 	signoff sim signoff/fincat.toml sweep --corner $(CORNER) --samples 0 --out $(BUILD)/sweep-$(CORNER) -j 1
 	@grep -h '^fincat_bench: code' $(BUILD)/sweep-$(CORNER)/spec/sweep/$(CORNER)/run.log
+
+# The vernier sweep at the corners and in the samples that CI leaves out, one run a corner
+# and sample, JOBS at a time; each run's figures go to build/vernier/CORNER.txt.
+VERNIER_CORNERS := slow_hot fast_hot
+sweep-vernier-corners: cosim layout
+	@rm -rf $(BUILD)/vernier && mkdir -p $(BUILD)/vernier
+	@{ for corner in $(VERNIER_CORNERS); do echo "$$corner 0"; done; \
+	   for corner in tt slow_cold $(VERNIER_CORNERS); do echo "$$corner 10"; done; } | \
+	xargs -P $(JOBS) -n 2 sh -c 'signoff sim signoff/fincat.toml sweep_vernier --corner $$0 --samples $$1 \
+	    --out $(BUILD)/vernier/$$0-$$1 -j 1 > $(BUILD)/vernier/$$0-$$1.txt 2>&1 || \
+	    { echo "sweep-vernier-corners: $$0 with $$1 samples failed"; touch $(BUILD)/vernier/$$0-$$1.failed; }'
+	@grep -h '^row' $(BUILD)/vernier/*.txt
+	@! ls $(BUILD)/vernier/*.failed 2>/dev/null
 
 noise: layout
 	signoff sim signoff/fincat.toml noise --corner $(CORNER) --samples 0 --out $(BUILD)/noise-$(CORNER) -j 1

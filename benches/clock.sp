@@ -52,7 +52,7 @@ Actrl [clk_buf_d clk_xs_d rst_d en_d cmp_d x_high_d stop_d]
 
 * BOARD
 Xboard avdd dvdd an9 an8 an7 an6 an5 an4 an3 an2 an1 an0 ena_an
-+ na2_d na1_d na0_d nb2_d nb1_d nb0_d cmp_d cmp fincat_board
++ na2_d na1_d na0_d nb2_d nb1_d nb0_d cmp_d cmp_buf fincat_board
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@
 
 .subckt fincat_board avdd dvdd
 + sw9_d sw8_d sw7_d sw6_d sw5_d sw4_d sw3_d sw2_d sw1_d sw0_d ena_d
-+ na2_d na1_d na0_d nb2_d nb1_d nb0_d cmp_d cmp
++ na2_d na1_d na0_d nb2_d nb1_d nb0_d cmp_d cmp_buf
 
 * ---- bench references ----
 * 1 uA from AVDD into IREF, 100 MOhm beside it (the reference counts in the AVDD current),

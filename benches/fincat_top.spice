@@ -11,7 +11,7 @@ Actrl [clk_d rst_d en_d cmp_d]
 
 * ---- the board ----
 Xboard avdd dvdd sw9_d sw8_d sw7_d sw6_d sw5_d sw4_d sw3_d sw2_d sw1_d sw0_d ena_d
-+ na2_d na1_d na0_d nb2_d nb1_d nb0_d cmp_d cmp fincat_board
++ na2_d na1_d na0_d nb2_d nb1_d nb0_d cmp_d cmp_buf fincat_board
 
 * Bench-side signals: the enable command and VALID for measures
 Abench [encmd_d valid_d] [en_drv valid] dac_top

@@ -451,3 +451,71 @@ with an empty HOME under ``env -i``, 1,398 s on 8 cores).
        596 ns (slow_hot) against 400, all four corners outside (at least 525 ns, 31 % over);
        layout_contact: LVS, 14 nets against 13 (no margin, a net split)
      - yes
+
+Review of the second-stage plan: the vernier mode
+--------------------------------------------------
+
+Figures of this section come from the CI run of commit VERNIER_COMMIT (``.ci/run`` in a clean
+clone with an empty HOME under ``env -i``): the logic bench's vernier cases around the model of
+the core and the ring, and the vernier's block bench on its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 30 22 14 8
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Figure
+     - Holds
+   * - R6-1 The coarse count was taken from the wrong edge: crossings 5 ns apart read 15 ns
+       apart.
+     - high
+     - The crossing is stored as K (periods + c) - j, c = 1 for a crossing in the clock's high
+       half or for a residue that wrapped past d0 (j > K/2 with h = 0): K m - j, plus K where
+       it wrapped, and one period more in every crossing, which cancels like the
+       synchronisers' latency.
+     - Logic bench: the A crossing swept over one clock period in 0.1 ns steps (101
+       conversions); residues near 0, T/2, d0 and T; each stored crossing against CMP's edge.
+     - count rises by 9 over the period for K 8.64, never falls, at most one count a step,
+       0.81 steps from the line; stored crossings within 2 steps of CMP's edge in every case
+     - yes
+   * - R6-2 Stopping at the first high sample gives j = 0 for half the residues.
+     - high
+     - The residue counter skips the first CLK_S edge (it sees the detector's sample of the
+       edge before), arms on a low sample and stops at the first low-to-high step; a K count
+       restarts there and stops at the next step.
+     - Logic bench, the same sweep; the detector stuck low and stuck high.
+     - the sweep as above; stuck low and stuck high: no code, ERR, then a new calibration
+     - yes
+   * - R6-3 The trim search can't tell T_S > T from T_S < T.
+     - high
+     - Cal 0 searches from TRIM = 0, the slowest, and takes the first K in 8..64 only after a K
+       below 8 at the trim before; the block's slowest trim reads K below 8 at every corner
+       and sample, and its steps are under 0.7 ns, so the window can't be jumped.
+     - Logic bench: a ring faster than the clock at TRIM = 0; block bench: T_S at TRIM 0 and
+       15 and the largest step at every corner, 10 samples each.
+     - refused: ERR, no code, repeated calibrations, then a good one once the ring is
+       restored; TRIM 0 at least 11.9 ns, TRIM 15 at most 9.9 ns, steps at most 0.61 ns
+     - yes
+   * - R6-4 K measured once drifts out of its count.
+     - medium
+     - K is counted again in the reset before each conversion; a change of more than one count
+       restarts calibration with CAL_DONE low. The K of cal 0 stays the unit of every stored
+       count.
+     - Logic bench: the ring's period moved by 0.5 % at K near 50 and by 0.2 % at K near 16.
+     - K 50: calibration restarted, ERR, then K 40 and good codes; K 16: held, codes within
+       tolerance
+     - yes
+   * - R6-5 A vernier sweep would not fit in CI.
+     - medium
+     - CLKV is gated on from CMP or KSTART until the residue counter is done; the vernier
+       sweep runs at tt and slow_cold in CI, the other corners and samples in
+       ``make sweep-vernier-corners``.
+     - Logic bench: CLKV edges more than two periods after the ring stopped; block bench: the
+       ring's on-time per conversion.
+     - 0 late CLKV edges; on-time (4K + 6) T_S. The vernier sweep itself stops with
+       'timestep too small' at a ring start at both corners, so its rows are not measured
+       (signoff/pending)
+     - no

@@ -250,6 +250,8 @@ module fincat_afe (
 endmodule
 
 // fincat_vernier: real-number model of the vernier ring, its start latch and phase detector.
+// The ring's edges need femtoseconds: at K = 64 a picosecond moves K by one.
+`timescale 1ns / 1fs
 module fincat_vernier (
     input  real       AVDD, AVSS,  // supply, V
     input  wire       EN,
@@ -272,14 +274,14 @@ module fincat_vernier (
     // its first period (longer where the start edge is sharper than the ring's own), the
     // start delay from CMP or KSTART to the first CLK_S rising edge; the detector samples
     // CLKV setup before that edge and shows it at PH clock_to_q after it.
-    real period [16] = '{12.350e-9, 11.943e-9, 11.536e-9, 11.129e-9, 10.722e-9, 10.315e-9,
-                         9.908e-9, 9.501e-9, 9.094e-9, 8.687e-9, 8.280e-9, 7.873e-9,
-                         7.466e-9, 7.059e-9, 6.652e-9, 6.245e-9};     // T_S(TRIM), s
-    real first_extra = arg("ring_first_extra", 0.0);          // first period less T_S, s
-    real start      = arg("ring_start", 1.80e-9);                 // s
-    real setup      = arg("ph_setup",   0.095e-9);                 // s
-    real clock_to_q = arg("ph_cq",      0.15e-9);                  // s
-    real scale      = 1.0;                                         // period drift that a bench applies
+    real period [16] = '{12.350e-9, 11.955e-9, 11.557e-9, 11.158e-9, 10.754e-9, 10.357e-9,
+                         9.954e-9, 9.546e-9, 9.150e-9, 8.738e-9, 8.328e-9, 7.916e-9,
+                         7.505e-9, 7.085e-9, 6.664e-9, 6.238e-9};     // T_S(TRIM), s
+    real first_extra = arg("ring_first_extra", 0.0);         // first period less T_S, s
+    real start       = arg("ring_start", 2.005e-9);          // s
+    real setup       = arg("ph_setup", 0.095e-9);            // s
+    real clock_to_q  = arg("ph_cq", 0.15e-9);                // s
+    real scale       = 1.0;                                  // period drift that a bench applies
 
     initial
         for (int i = 0; i < 16; i++)

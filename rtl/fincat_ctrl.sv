@@ -50,6 +50,7 @@ module fincat_ctrl #(
     initial if (RESET_CYCLES < FINE_LAST + 2) $fatal(1, "RESET_CYCLES must cover the divide");
     initial if (V_ARM <= V_KREAD || V_OPS + FINE_LAST + 2 > V_RESET_CYCLES)
         $fatal(1, "V_RESET_CYCLES must cover the residue, the K count and the divide");
+    initial if (V_OPS % 8 != 0) $fatal(1, "V_OPS must be a multiple of 8 for the delta limit");
 `endif
 
     // RESET AND INPUT SYNCHRONISERS
@@ -175,7 +176,8 @@ module fincat_ctrl #(
     wire count_clear;
     wire cal_ok;
     wire op_ramp2, op_delta2, op_t0;
-    wire div_busy = div_start || dstate != D_IDLE || valid || v_step;
+    wire d_step, d_check;
+    wire div_busy = div_start || dstate != D_IDLE || valid || v_step || d_step || d_check;
     wire cal_last  = dstate == D_CAL && `AT_OP(CAL_LAST);
     wire raw_last  = dstate == D_RAW && `AT_OP(RAW_LAST);
     wire fine_last = dstate == D_FINE && `AT_OP(FINE_LAST);
@@ -284,15 +286,15 @@ module fincat_ctrl #(
     // Calibration: |delta| < 2 % and T0 < 40 % of tA, as 50 |delta2| < ta2 and 5 T0 < ta2,
     // with ta2 in ramp2 until the check. Together they keep tA - t0a above 0.6 tA, which the
     // window relies on. The high bits of |delta2| and T0 are left out of the products: any of
-    // them set exceeds ta2 alone.
-    localparam int LW = HP_BITS + 2;          // the products and ta2
-    localparam int DB = HP_BITS - 4;
-    localparam int T0B = HP_BITS - 1;
-    wire [TW-1:0] delta2_mag = delta2[TW-1] ? -delta2 : delta2;
-    wire [LW-1:0] delta_x50  = LW'({delta2_mag[DB-1:0], 5'b0}) + LW'({delta2_mag[DB-1:0], 4'b0}) +
-                               LW'({delta2_mag[DB-1:0], 1'b0});
+    // them set exceeds ta2 alone. The delta limit is taken on the shared adder in the reset
+    // where delta2 is complete and held in delta_ok to the check.
+    localparam int LW = TB + 2;               // the products and ta2
+    localparam int DB = TB - 4;
+    localparam int T0B = TB - 1;
+    reg           delta_ok;
+    wire          delta_small = delta2[TW-1] ? &delta2[TW-1:DB] && delta2[DB-1:0] != '0
+                                             : delta2[TW-1:DB] == '0;
     wire [LW-1:0] t0_x5      = LW'({t0[T0B-1:0], 2'b0}) + LW'(t0[T0B-1:0]);
-    wire          delta_ok   = delta2_mag[TW-1:DB] == '0 && delta_x50 < LW'(ramp2);
     wire          t0_ok      = t0[TW-1:T0B] == '0 && t0_x5 < LW'(ramp2);
     assign        cal_ok     = delta_ok && t0_ok;
 
@@ -422,9 +424,16 @@ module fincat_ctrl #(
     assign op_delta2 = (after_pair1_b && `AT_OP(0)) || (after_pair2_b && (`AT_OP(0) || `AT_OP(1)));
     assign op_t0     = after_cal2_b && `AT_OP(0);
 
+    // The delta limit: acc = -50 |delta2| by Horner's rule over 50's bits (110010) in counts
+    // 2 to 7, then ramp2 + acc at count 8. V_OPS is a multiple of 8.
+    wire   op_block  = ver_q ? count[CW-1:3] == (CW-3)'(V_OPS / 8) : count[CW-1:3] == '0;
+    assign d_step    = after_pair2_b && op_block && count[2:1] != 2'b00;
+    assign d_check   = after_pair2_b && `AT_OP(8);
+    wire   d_bit     = count[2:0] == 3'd2 || count[2:0] == 3'd3 || count[2:0] == 3'd6;
+
     // Vernier units: the divider's register accumulates K (periods + c) over K's seven bits,
     // MSB first, and the last step subtracts j into the crossing's count.
-    localparam int AW = TW;
+    localparam int AW = TW + 1;               // 50 |delta2| up to 50 2^DB, past ta2's range
     localparam int PW = TB + 2;               // den and the partial remainder
     localparam int QW = 17;                   // quotient bits of CODE_FINE's division
     reg  [PW+QW-1:0] acc;        // partial remainder, then the quotient's bits
@@ -445,6 +454,13 @@ module fincat_ctrl #(
                 add_b = AW'(v_cross[TB-1:1]);
                 add_carry = v_carry;
             end
+        end else if (d_step) begin                            // acc = 2 acc - |delta2| bit
+            if (count[2:0] != 3'd2) add_a = AW'({acc[AW-2:0], 1'b0});
+            if (d_bit) begin
+                add_b = AW'(delta2); add_sub = !delta2[TW-1];
+            end
+        end else if (d_check) begin                           // ta2 - 50 |delta2|
+            add_a = AW'(ramp2); add_b = AW'(acc[AW-1:0]);
         end else if (v_write) begin                           // count = acc - j
             add_a = AW'(acc[AW-1:0]); add_b = AW'(v_count); add_sub = 1'b1;
         end else if (op_ramp2 && !check_cal) begin            // ramp2 (+)= tA
@@ -495,17 +511,18 @@ module fincat_ctrl #(
     wire signed [DW-1:0] s_d2 = $signed({{2{delta2[TW-1]}}, delta2});
     wire signed [DW-1:0] num_raw = s_t1 - s_t2;
     wire signed [DW-1:0] den_raw = s_t1 + s_t2;
-    wire signed [DW-1:0] num_cal = num_raw + num_raw - s_d2;       // 2 (t1 - t2 - delta)
-    wire signed [DW-1:0] den_cal = den_raw + den_raw - s_t0 - s_t0; // 2 (t1 + t2 - T0)
+    wire signed [DW-1:0] num_cal = (num_raw <<< 1) - s_d2;       // 2 (t1 - t2 - delta)
+    wire signed [DW-1:0] den_half = den_raw - s_t0;              // t1 + t2 - T0
+    wire signed [DW-1:0] den_cal = den_half <<< 1;
 
     // Conversion: 1.75 (tA - t0a) <= t1 + t2 - T0 <= 3.25 (tA - t0a), as 7 ramp2 <= 4 den_cal
-    // <= 13 ramp2.
+    // <= 13 ramp2, taken from the excess 4 den_cal - 8 ramp2 as >= -ramp2 and <= 5 ramp2.
     localparam int WW = DW + 3;
-    wire signed [WW-1:0] den_x4    = WW'(den_cal) <<< 2;
     wire signed [WW-1:0] ramp2_w   = $signed({{(WW-TB-1){1'b0}}, ramp2});
-    wire signed [WW-1:0] ramp2_x7  = (ramp2_w <<< 3) - ramp2_w;
-    wire signed [WW-1:0] ramp2_x13 = (ramp2_w <<< 3) + (ramp2_w <<< 2) + ramp2_w;
-    wire                 window_ok = ramp2_x7 <= den_x4 && den_x4 <= ramp2_x13;
+    wire signed [WW-1:0] excess    = (WW'(den_half) - ramp2_w) <<< 3;
+    wire signed [WW-1:0] ramp2_x5  = (ramp2_w <<< 2) + ramp2_w;
+    wire signed [WW-1:0] low_sum   = excess + ramp2_w;
+    wire                 window_ok = !low_sum[WW-1] && excess <= ramp2_x5;
 
     // The code of a magnitude q with its sign, saturated to -2048..2047, and the fine code's.
     function automatic [11:0] signed_code(input logic n, input logic b, input logic [12:0] q);
@@ -543,7 +560,7 @@ module fincat_ctrl #(
     always_ff @(posedge clk_div or negedge rst_ok) begin
         if (!rst_ok) begin
             dstate <= D_IDLE; acc <= '0; neg <= 1'b0; big <= 1'b0; in_window <= 1'b0;
-            valid <= 1'b0;
+            valid <= 1'b0; delta_ok <= 1'b0;
         end else if (!run) begin
             dstate <= D_IDLE; valid <= 1'b0;
         end else begin
@@ -551,7 +568,8 @@ module fincat_ctrl #(
             in_window <= window_ok;
             if (dstate != D_IDLE)
                 acc <= {fits ? trial[PW-1:0] : {acc[PW+QW-2:QW], acc[QW-1]}, quotient};
-            if (v_step) acc <= (PW+QW)'($unsigned(add_sum));
+            if (v_step || d_step) acc <= (PW+QW)'($unsigned(add_sum));
+            if (d_check) delta_ok <= delta_small && !add_sum[AW-1] && add_sum != '0;
             if (loading) begin
                 acc <= dividend;
                 neg <= num_load[DW-1];

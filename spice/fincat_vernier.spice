@@ -7,8 +7,10 @@
 XENP ENB EN AVDD AVDD sg13_hv_pmos w=0.3u l=0.45u ng=1
 XENN ENB EN AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 XHDR VDDG ENB AVDD AVDD sg13_hv_pmos w=20u l=0.45u ng=4
-* rail decoupling for the ring's switching current
+* rail decoupling for the ring's switching current; the 0.5 pF MIM capacitor beside the MOS
+* one (about 0.13 pF) leaks nothing
 XDEC AVSS VDDG AVSS AVSS sg13_lv_nmos w=4u l=4u ng=1
+XCDEC VDDG AVSS cap_cmim w=18u l=18u
 
 * ---- start latch: RUNREQ set by CMP or KSTART, reset by STOP or EN low ----
 * The latch loses its state with the gated rail, so STOP must be high when EN rises.
@@ -20,7 +22,17 @@ XSB RUNREQ SETN STOP ENB VDDG AVSS sg13g2_nor3_1
 * CLK_S pulse run to nearly full width.
 XLAT RUN RUNREQ HOLD EN VDDG AVSS sg13g2_dllrq_1
 XRB RUNB RUN VDDG AVSS sg13g2_inv_1
-XHO HOLD S3 RUNB VDDG AVSS sg13g2_nor2_1
+XHO HOLD S3 RUNB STALE VDDG AVSS sg13g2_nor3_1
+
+* ---- stale request: opens the latch once RUNREQ has been low for over one period ----
+* A latch left at RUN = 1 with RUNREQ low holds the ring at its mid-rail point, where S3 never
+* rises to open the latch (the power-up state of the latch, and a DC solution). The long PMOS
+* and its capacitor make STALE rise tens of ns after RUNREQ falls (55 ns at ss cold), well after
+* the synchroniser has stopped a running ring. The NMOS pulls it low on a new request while
+* RUNB still keeps the latch open.
+XSTP STALE RUNREQ VDDG VDDG sg13_lv_pmos w=0.15u l=8u ng=1
+XSTN STALE RUNREQ AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XSTC VDDG STALE VDDG VDDG sg13_lv_pmos w=2u l=2u ng=1
 
 * ---- ring: F = NOR(S3, RUNB) and four inverters ----
 * Gating on F makes the first G edge follow F's own slope, as in every later period. L = 0.8u

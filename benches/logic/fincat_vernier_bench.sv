@@ -284,8 +284,8 @@ module fincat_vernier_bench;
         end
 
         // the ends of the K range
-        range_case("K = 8 at trim 1", 8.5);
-        range_case("K = 64 at trim 1", 63.5);
+        range_case("K near 8 at trim 1", 8.2);
+        range_case("K near 64 at trim 1", 63.9);
 
         // R6-3: a ring faster than the clock already at the slowest trim has the pattern of a
         // slower one; the search refuses it

@@ -545,3 +545,82 @@ current of cal 1 came out 0.6 % low at tt (40.34 nA against 40.58 nA in the late
 Fix: the first release follows the controller's own 32 us settle, and the windows were
 widened (above). The model's 2048 N at x = +0.25 moved from 0.27 to 0.02 codes from the
 transistors' (model bench, tt, extracted).
+
+## fincat_vernier and the vernier mode
+
+The vernier is a bias-free ring of long-channel stages (F = NOR(S3, RUNB) and four
+inverters), started by a NOR3 latch on CMP or KSTART and stopped through a latch that lets RUN
+fall only while S3 pulls F low; binary MOS capacitors on S1 to S3 trim it; CLK_S is tapped on
+G, ahead of the trim load; a kit flip-flop samples CLKV; a thick-oxide header gates its rail
+with EN. The controller's vernier mode adds cal 0 (the trim search and K), the residue count
+in the CLK_S domain, its conversion into vernier units on the shared adder, the K count before
+each conversion and CLKV's gate. What failed on the way:
+
+- **The first ring was already inside the window at its slowest trim.** TRIM = 0 gave 10.98 ns
+  at tt and 10.61 ns at fast_hot (K 10 and 16), and cal 0 refuses a K in range that does not
+  follow a K below 8 (R6-3), so it would never calibrate. Cause: capacitors behind open
+  switches kept about as much load as they switched. Fix: each unit's source and drain follow
+  its trim bit, 1 um long, so a disabled unit is depleted; TRIM = 0 now reads at least 11.9 ns
+  at every corner and sample, TRIM = 15 at most 9.9 ns (block bench).
+- **The first CLK_S period was 0.69 ns longer than the rest (tt).** The NAND that gated the
+  ring was turned by RUN's sharp edge at the start and by F's trim-loaded edge afterwards, so
+  one code was 0.7 step wide (1.0 at fast_hot). The ring's model with that first period made
+  the logic bench's swept crossing jump by two counts and put a K = 64 crossing 3.8 steps off
+  CMP's edge. Fix: the ring is gated at F, F carries no trim load and the load is spread over
+  three nodes (one heavily loaded node does not settle within a half period); DNL is 0.01 to
+  0.07 step (block bench, four corners).
+- **A mismatch sample started 10.2 ns late.** The stop latch could hold RUN high with RUNREQ
+  low while the ring sat at its mid-rail point, so S3 never rose to reopen the latch; the
+  operating point found that state in tt sample 1. Fix: the latch also opens on STALE, RUNREQ
+  inverted with a slow pull-up, so with STOP high RUN = 0 is the only DC state; the start
+  delay is 1.62 to 2.82 ns over the samples, and d0 now runs its samples.
+- **The EN-low current read about 100 nA at the slow corners.** It was the header's gate still
+  charging in the 30 ns window after EN fell; the bench now measures 200 ns after EN falls
+  (0.05 to 3 nA).
+- **Forcing CMP in the logic bench forced the model's own comparator.** Icarus collapses the
+  output port onto the net, so the forced value stayed in the model's variable after release
+  and every later ramp timed out. Fix: the bench places its own CMP through a multiplexer.
+- **CLKV ran on after the ring had stopped.** The gate held CLKV on while CMP stayed high,
+  about 100 ns after the crossing. Fix: the gate also closes when the residue counter is
+  done.
+- **VALID 17 clocks later moved one stored count in today's mode.** With CODE_FINE divided in
+  both modes, VALID came 170 ns later, and the tt sweep read 7090 where it read 7089 for one
+  crossing (d_cosim rewinds 18 against 16), codes equal. Fix: CODE_FINE is divided only in
+  vernier mode and is 16 CODE in today's mode; the tt sweep then gives the same 34 bench lines
+  as before the vernier mode.
+- **The vernier sweep stops with 'timestep too small' at ring starts. Not fixed.** First where
+  KSTART's and CLKV's bridges ramped on the very clock edge where the switch lines' bridges
+  break: starting them 20 ps after the edge carried the tt run through cal 0. Then at
+  CMP-started rings (tt 65.3 and 88.6 us, with nothing in the vernier yet moving) and again at
+  KSTART starts (tt 36.3 us, slow_cold 34.1 and 43.0 us). Changing the integration method,
+  gmin, rshunt, minbreak, the ring bridges' thresholds or the bridges' edges did not help;
+  runs to 45 us with the gated rail shorted to AVDD by 1 Ohm, or with 1 pF ideal or 0.5 pF MIM
+  capacitance on it, went through, and a thin-oxide header did not. The block keeps a 0.5 pF
+  MIM capacitor on VDDG as its rail's decoupling, but the full runs at tt and slow_cold still
+  stop at a ring start before the first code, so the whole-circuit rows of the vernier mode
+  are not measured and stand in signoff/pending. The vernier's CMP is taken after the kit
+  buffer that the controller's synchronisers see, so both start on the same edge.
+- **The controller's power read 255 uW in a ramp with the ring idle.** OpenSTA gives an SDC
+  clock's tree the clock's activity in place of the VCD's, so CLK_S's tree and flip-flops were
+  charged at 100 MHz. Fix: the power script deletes clk_s before reading the VCD (184 uW in a
+  ramp, 189 uW over a conversion).
+- **The gate-level power run failed on SDF.** Icarus could not annotate the interconnect to
+  outputs the bench left open (code_fine). Fix: every output is connected.
+
+**The controller misses its area row with the vernier mode.** Routed, 53,054 um2 against
+34,000 (flow bench), from 33,130 um2 before the mode. A quick yosys synthesis puts 6,700 um2
+of it in widening the stored counts from 15 to 21 bits (K (periods + 1) - j up to 2^20) and
+6,400 um2 in the vernier logic. One attempt, recorded: the divider's operands as shifts
+(-758), the window on 8 (den/2 - ramp2) with one 5x product (-1,074) and the delta limit
+computed on the shared adder in the reset after cal 1 (-1,150), each shown equal to the
+controller before it on every output of every clock in both modes (about 1.3 million clocks
+side by side); 43,014 to 40,032 um2 in the quick synthesis. What is left is a datapath with
+one adder for every step, the divider's operands in registers, and narrower words where a
+value allows.
+
+**The calibration limits truncated ramp2 in vernier units.** The widths of the delta and T0
+limits still followed the half-period count (17 bits), so above K of about 20 the limits read
+a truncated 2 tA and refused or passed calibrations by chance; the logic bench's case at K
+near 64 never calibrated. Fix: the limits take their widths from the vernier word (TB), and
+the shared adder is one bit wider so that 50 |delta2| cannot wrap; in today's mode every value
+is unchanged, so the limits give the same answers.
