@@ -18,16 +18,18 @@ Xboard avdd dvdd sw9_d sw8_d sw7_d sw6_d sw5_d sw4_d sw3_d sw2_d sw1_d sw0_d ena
 * ---- the vernier beside the core, on AVDD ----
 * Its inputs come from the controller through 100 ps edges; CMP is the core's output after
 * the kit buffer that the controller's synchronisers see, so both start on the same edge.
-* They start 20 ps after the clock's edge: KSTART's and CLKV's ramps starting on the very
-* edge where the switch lines' bridges break stopped the analog step (timestep too small).
-Adveren veren_d veren_q dbuf_ver
-Adstop stop_d stop_q dbuf_ver
-Adkstart kstart_d kstart_q dbuf_ver
-Adtrim3 trim3_d trim3_q dbuf_ver
-Adtrim2 trim2_d trim2_q dbuf_ver
-Adtrim1 trim1_d trim1_q dbuf_ver
-Adtrim0 trim0_d trim0_q dbuf_ver
+* Every input but CLKV starts 500 ps after the clock's edge, CLKV 20 ps after it (it must
+* keep the clock's phase): ramps starting on the very edge where the switch lines' bridges
+* break stopped the analog step at ring starts (timestep too small).
+Adveren veren_d veren_q dbuf_slow
+Adstop stop_d stop_q dbuf_slow
+Adkstart kstart_d kstart_q dbuf_slow
+Adtrim3 trim3_d trim3_q dbuf_slow
+Adtrim2 trim2_d trim2_q dbuf_slow
+Adtrim1 trim1_d trim1_q dbuf_slow
+Adtrim0 trim0_d trim0_q dbuf_slow
 Adclkv clkv_d clkv_q dbuf_ver
+.model dbuf_slow d_buffer rise_delay=500e-12 fall_delay=500e-12
 .model dbuf_ver d_buffer rise_delay=20e-12 fall_delay=20e-12
 Aver [veren_q stop_q kstart_q trim3_q trim2_q trim1_q trim0_q clkv_q]
 + [ver_en stop kstart trim3 trim2 trim1 trim0 clkv] dac_top

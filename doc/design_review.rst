@@ -455,7 +455,7 @@ with an empty HOME under ``env -i``, 1,398 s on 8 cores).
 Review of the second-stage plan: the vernier mode
 --------------------------------------------------
 
-Figures of this section come from the CI run of commit VERNIER_COMMIT (``.ci/run`` in a clean
+Figures of this section come from the CI run of commit 791a970 (``.ci/run`` in a clean
 clone with an empty HOME under ``env -i``): the logic bench's vernier cases around the model of
 the core and the ring, and the vernier's block bench on its schematic.
 

@@ -32,8 +32,12 @@ the CMP synchronisers and the enable synchroniser are clocked.
 | CAL_DONE | out | high once both calibrations are stored and within their limits |
 | ERR | out | error flag, see below |
 | OVR | out | \|CODE\| > 1024, set and held with each CODE |
+| VER | in | vernier mode, taken at each enable |
+| CODE_FINE[15:0] | out | round(32768 N) in vernier mode, 16 CODE otherwise |
 
-SW[9:0] and EN_A run between the controller and the core and are not pins of the IP.
+SW[9:0] and EN_A run between the controller and the core, and VER_EN, STOP, KSTART, TRIM[3:0],
+CLKV, CLK_S and PH between the controller and the vernier (fincat_vernier); none are pins of
+the IP.
 
 ## Sequence and timing
 
@@ -81,6 +85,32 @@ delta or T0 beyond its limit, restarts the calibration from cal 1 with CAL_DONE 
 a new settle. The T0 limit of 40 % of tA stands far above the 5.1 to 7.1 % that the core gives
 at its corners.
 
+## Vernier mode
+
+With VER high at enable, each crossing is timed in steps of T/K. The vernier ring starts on
+CMP's rise and runs at T_S = T (1 + 1/K); the controller counts the ring's cycles j to the
+first low-to-high step of the detector's samples of the clock and stores
+K (periods + c) - j. Cal 0 comes after the 32 us settle: the trim is searched from the
+slowest setting, and the first trim whose counted K lies in 8 to 64 is taken, only after a
+trim that read K below 8. Before each conversion K is counted again; a change of more than one
+count restarts calibration with CAL_DONE low. A detector that never steps gives ERR and no
+code. Resets last 2.4 us in this mode, so each conversion is 2.8 us longer than in today's mode.
+
+| vernier figure | worst over corners and samples | limit | source |
+|---|---|---|---|
+| K at the trim that cal 0 takes | 8.06 to 12.65 | 8 to 64 | schematic |
+| start delay d0 | 1.52 to 2.87 ns | 1.25 to 3.75 ns | schematic |
+| largest trim step | 0.606 ns | 0.7 ns | schematic |
+| DNL over a swept crossing phase | 0.092 step | 0.5 step | schematic |
+| mean current over a 60 us conversion | 0.389 uA | 0.5 uA | schematic |
+| current with EN high, ring stopped | 182 nA (leakage, fast_hot) | 300 nA | schematic |
+| current with EN low | 1.59 nA | 5 nA | schematic |
+
+These come from the vernier's block bench in the CI run of commit 791a970. The codes of the
+whole circuit in vernier mode are not characterised: the vernier sweep stops with 'timestep
+too small' at a ring start before its first code (design notes), and its rows stand in
+signoff/pending.
+
 ## Characteristics
 
 Bench sensor: Ca, Cb = 2 pF (1 +- x), each behind 1 kOhm with 0.5 pF of pad to AVSS
@@ -88,7 +118,7 @@ Bench sensor: Ca, Cb = 2 pF (1 +- x), each behind 1 kOhm with 0.5 pF of pad to A
 
 - extracted core: the analog core extracted whole from its layout (capacitance only), the four
   blocks and the wiring between them (sweep, noise and model benches of `signoff run
-  signoff/fincat.toml`, in the CI run of commit 8a42f4c); the sweep and the model bench's
+  signoff/fincat.toml`, in the CI run of commit 791a970); the sweep and the model bench's
   transistor run hold the whole circuit with the controller's RTL
 - model: the real-number model with the controller in Icarus, its parameters extracted at the
   same corner (model bench)
@@ -156,16 +186,18 @@ frozen into the offset until the next enable.
 | | figure | condition | source |
 |---|---|---|---|
 | analog current, converting | 3.50 uA (4.2 uW) | tt, 1.2 V, 1 uA reference included | extracted core |
-| controller power, converting | 173.2 uW | typical Liberty (1.2 V, 25 C), own gate-level activity over the conversion at x = 0 | routed |
-| total power, converting | 177.4 uW | analog plus controller | extracted core, routed |
-| energy of one conversion | 9.4 nJ | 53.05 us, the conversion period at x = +0.5, analog plus controller | extracted core, routed |
-| controller cells | 2,907 (186 flip-flops, 13 clock gates), 33,130 um2 | area mapping, before fill | routed |
-| setup and hold slack at 100 MHz | +1.142 ns, +0.094 ns | slow and fast Liberty, 5 % derate | routed |
+| controller power, converting | 164.2 uW | typical Liberty (1.2 V, 25 C), own gate-level activity over the conversion at x = 0, today's mode | routed |
+| total power, converting | 168.4 uW | analog plus controller | extracted core, routed |
+| energy of one conversion | 8.9 nJ | 53.05 us, the conversion period at x = +0.5, analog plus controller | extracted core, routed |
+| controller cells | 4,856 (280 flip-flops, 15 clock gates), 53,627 um2 | area mapping, before fill, vernier mode included | routed |
+| setup and hold slack at 100 MHz | +0.614 ns, +0.101 ns | slow and fast Liberty, 5 % derate | routed |
 
-During a ramp the controller takes 169.5 uW: 52.9 uW in its clock tree and clock gates,
-37.7 uW in the period counter, 21.2 uW in the CMP synchronisers, 0.01 uW in the sequencer
-and 57.7 uW in the rest, the enable synchroniser and the buffers and logic that the counter
-drives. Every other register group is clocked only in the clocks where it changes.
+During a ramp the controller takes 159.9 uW: 60.3 uW in its clock tree and clock gates,
+37.9 uW in the period counter, 21.1 uW in the CMP synchronisers, 0.01 uW in the sequencer
+and 40.5 uW in the rest, the enable synchroniser and the buffers and logic that the counter
+drives. Every other register group is clocked only in the clocks where it changes, and in
+today's mode the vernier's registers and its CLK_S counter are not clocked at all. The vernier
+mode's own power was not measured.
 
 ## Layout
 
@@ -208,8 +240,9 @@ blocks extracted alone).
 Every row of the specification is met in the run named above. One budget of the plan is
 missed, and one is met with little margin:
 
-- The controller has 2,907 cells (33,130 um2) against a plan of about 400 and a target of
-  12,000 um2 (doc/design-notes.md).
+- The controller has 4,856 cells (53,627 um2 with the vernier mode, 33,130 um2 before it)
+  against a plan of about 400 and a target of 12,000 um2; its own area row of 34,000 um2 is
+  missed since the vernier mode (doc/design-notes.md).
 - The mirror's share of one crossing's noise is 7.4 ns rms at x = 0 (noise bench, extracted
   core, tt, estimate), within its 11 ns block budget.
 - The comparator's delay at 10 mV/us is 467 ns at ff, 1.32 V, 85 C with wcs passives, a
@@ -218,5 +251,5 @@ missed, and one is met with little margin:
   budget.
 
 The plots are drawn by tools/plot_datasheet.py (transfer, INL, noise) from the folders of the
-CI run of commit 8a42f4c and by tools/plot_layout.py (layout) from the GDS that `make layout`
+CI run of commit 8a42f4c, whose figures of today's mode the run of 791a970 repeats, and by tools/plot_layout.py (layout) from the GDS that `make layout`
 writes.

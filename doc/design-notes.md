@@ -590,9 +590,11 @@ each conversion and CLKV's gate. What failed on the way:
   as before the vernier mode.
 - **The vernier sweep stops with 'timestep too small' at ring starts. Not fixed.** First where
   KSTART's and CLKV's bridges ramped on the very clock edge where the switch lines' bridges
-  break: starting them 20 ps after the edge carried the tt run through cal 0. Then at
-  CMP-started rings (tt 65.3 and 88.6 us, with nothing in the vernier yet moving) and again at
-  KSTART starts (tt 36.3 us, slow_cold 34.1 and 43.0 us). Changing the integration method,
+  break (tt 36.3 us, slow_cold 34.1 and 43.0 us, in cal 0's K counts): starting every input
+  but CLKV 500 ps after the edge, and CLKV 20 ps after it, carries both corners through cal 0
+  (trim 3, K 9 at tt; trim 7, K 8 at slow_cold). Then at the first ring that CMP starts, the
+  warm-up crossing (tt 65.3 us, slow_cold 76.8 us), while the comparator's output is at about
+  0.33 V and nothing in the vernier has moved yet. Changing the integration method,
   gmin, rshunt, minbreak, the ring bridges' thresholds or the bridges' edges did not help;
   runs to 45 us with the gated rail shorted to AVDD by 1 Ohm, or with 1 pF ideal or 0.5 pF MIM
   capacitance on it, went through, and a thin-oxide header did not. The block keeps a 0.5 pF
@@ -607,8 +609,8 @@ each conversion and CLKV's gate. What failed on the way:
 - **The gate-level power run failed on SDF.** Icarus could not annotate the interconnect to
   outputs the bench left open (code_fine). Fix: every output is connected.
 
-**The controller misses its area row with the vernier mode.** Routed, 53,054 um2 against
-34,000 (flow bench), from 33,130 um2 before the mode. A quick yosys synthesis puts 6,700 um2
+**The controller misses its area row with the vernier mode.** Routed, 53,627 um2 against
+34,000 (flow bench, CI run of 791a970), from 33,130 um2 before the mode. A quick yosys synthesis puts 6,700 um2
 of it in widening the stored counts from 15 to 21 bits (K (periods + 1) - j up to 2^20) and
 6,400 um2 in the vernier logic. One attempt, recorded: the divider's operands as shifts
 (-758), the window on 8 (den/2 - ramp2) with one 5x product (-1,074) and the delta limit
