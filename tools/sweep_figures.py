@@ -74,6 +74,16 @@ def read_events(text, vernier=False):
     return events
 
 
+def end_point_inl(codes, bottom, span, key):
+    """Largest |code - end-point line| over the codes, the line through bottom with this span."""
+    inl = 0.0
+    for code in codes:
+        x = code["xq"] / 4
+        line = bottom[key] + (x - FS_X[0]) / (FS_X[1] - FS_X[0]) * span
+        inl = max(inl, abs(code[key] - line))
+    return inl
+
+
 def vernier_counts(after):
     """The events with each stored crossing's count in vernier units, and K.
 
@@ -155,11 +165,7 @@ def figures(text, fclk=1e8, vernier=False):
     if fs <= 0 or fs_raw <= 0:
         raise SweepError(f"the span code(+0.5) - code(-0.5) is {fs} (raw {fs_raw}): the codes do not rise with x")
 
-    inl = 0.0
-    for code in codes:
-        x = code["xq"] / 4
-        line = bottom["code"] + (x - FS_X[0]) / (FS_X[1] - FS_X[0]) * fs
-        inl = max(inl, abs(code["code"] - line))
+    inl = end_point_inl(codes, bottom, fs, "code")
     errors = [abs(code["code"] - 2048 * ideal_n(code["xq"] / 4)) for code in codes]
 
     ramps = [fields for kind, fields in after if kind == "ramp" and fields["t_ns"] < times[0]]
@@ -197,11 +203,7 @@ def figures(text, fclk=1e8, vernier=False):
         fs_fine = top["fine"] - bottom["fine"]
         if fs_fine <= 0:
             raise SweepError(f"the fine span is {fs_fine}: the fine codes do not rise with x")
-        inl_fine = 0.0
-        for code in codes:
-            x = code["xq"] / 4
-            line = bottom["fine"] + (x - FS_X[0]) / (FS_X[1] - FS_X[0]) * fs_fine
-            inl_fine = max(inl_fine, abs(code["fine"] - line))
+        inl_fine = end_point_inl(codes, bottom, fs_fine, "fine")
         extra = {
             "fs_fine": fs_fine,
             "offset_fine_code_pct_fs": 100 * abs(zero["fine"]) / fs_fine,

@@ -123,6 +123,21 @@ task automatic expect_code(input int limit);
     if (got) check_code();
 endtask
 
+// A failed calibration: ERR high, CAL_DONE low, no code, at least two attempts. Each bench's
+// monitor counts cal_starts where its calibration starts again.
+int cal_starts = 0;
+
+task automatic expect_restarts(input int limit);
+    int   first;
+    logic got;
+    first = cal_starts;
+    wait_valid(limit, got);
+    check(!got, "a code from a failed calibration");
+    check(err, "err low after a failed calibration");
+    check(!cal_done, "cal_done high after a failed calibration");
+    check(cal_starts - first >= 2, $sformatf("%0d calibration attempts", cal_starts - first));
+endtask
+
 // Waits up to limit cycles for a condition; ok tells whether it came.
 `define UNTIL(condition, limit, ok) \
     begin \

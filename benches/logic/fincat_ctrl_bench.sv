@@ -130,7 +130,6 @@ module fincat_ctrl_bench;
     end
 
     logic err_seen = 1'b0;
-    int   cal_starts = 0;    // reset before the warm-up ramp: each calibration attempt
     int   en_low = 0;        // cycles since EN fell
     real  window = 0.0;      // (t1 + t2 - T0) / (tA - t0a) of the last conversion divided
     always @(negedge clk) begin
@@ -196,18 +195,6 @@ module fincat_ctrl_bench;
         logic ok;
         `UNTIL(in_reset(20), 2 * TIMEOUT, ok)
         release cmp;
-    endtask
-
-    // A failed calibration: ERR high, CAL_DONE low, no code, at least two attempts.
-    task automatic expect_restarts(input int limit);
-        int   first;
-        logic got;
-        first = cal_starts;
-        wait_valid(limit, got);
-        check(!got, "a code from a failed calibration");
-        check(err, "err low after a failed calibration");
-        check(!cal_done, "cal_done high after a failed calibration");
-        check(cal_starts - first >= 2, $sformatf("%0d calibration attempts", cal_starts - first));
     endtask
 
     // After the fault is gone: CAL_DONE rises while ERR is still high, and the first good

@@ -105,7 +105,6 @@ module fincat_vernier_bench;
     end
 
     logic err_seen = 1'b0;
-    int   cal_starts = 0;          // cal 0 attempts from the slowest trim
     int   clkv_late = 0;           // CLKV edges more than two periods after the ring stopped
     int   stopped_for = 0;
     always @(negedge clk) begin
@@ -173,18 +172,6 @@ module fincat_vernier_bench;
                   code == 12'h800, $sformatf("code_fine %0d against code %0d",
                                              $signed(code_fine), $signed(code)));
         end
-    endtask
-
-    // A failed calibration: ERR high, CAL_DONE low, no code, at least two attempts.
-    task automatic expect_restarts(input int limit);
-        int   first;
-        logic got;
-        first = cal_starts;
-        wait_valid(limit, got);
-        check(!got, "a code from a failed calibration");
-        check(err, "err low after a failed calibration");
-        check(!cal_done, "cal_done high after a failed calibration");
-        check(cal_starts - first >= 2, $sformatf("%0d calibration attempts", cal_starts - first));
     endtask
 
     // CASES
