@@ -64,41 +64,44 @@ def _psd(f, density):
     return at
 
 
-def band_power(f, density, f_lo, f_hi):
-    """Integral of density^2 from f_lo to f_hi (units^2)."""
-    if not 0 < f_lo < f_hi:
-        raise NoiseError(f"band {f_lo:g} to {f_hi:g} Hz is empty")
-    grid = np.geomspace(f_lo, f_hi, 4000)
-    return float(np.trapezoid(_psd(f, density)(grid), grid))
+def _grid(f_end, span):
+    """Frequencies from f_end / 1e6 to f_end: log-spaced for the slow part, and linear, fine
+    enough to follow a phase of 2 pi f span, for the rest."""
+    f_min = f_end * 1e-6
+    points = max(20000, int(40 * f_end * span))
+    return np.union1d(np.geomspace(f_min, f_end, 4000), np.linspace(f_min, f_end, points))
 
 
-def window_power(f, density, t, f_lo):
-    """Integral from f_lo of density^2 t^2 sinc^2(f t): the variance of the charge that a noise
-    current moves in a window of t seconds. Beyond 40/t, sinc^2 is taken at its mean, 1/(2 (pi f t)^2)."""
-    if not (t > 0 and f_lo >= 0):
-        raise NoiseError("window needs t > 0 and f_lo >= 0")
+def ramp_power(f, density, windows):
+    """Variance of sum_k w_k Q_k, where Q_k is the charge that a noise current of the given
+    density moves in window k, for windows (w_k, start_k, t_k): the integral of
+    density^2 |sum_k w_k t_k sinc(f t_k) exp(-j 2 pi f (start_k + t_k / 2))|^2 over f.
+    Beyond 40 / min(t_k), each sinc^2 is taken at its mean, 1/(2 (pi f t_k)^2), and the cross
+    terms of disjoint windows, which oscillate about 0, at 0."""
+    if not windows or any(not (t > 0 and start >= 0) for _, start, t in windows):
+        raise NoiseError("ramp windows need t > 0 and a start >= 0")
     psd = _psd(f, density)
-    knee = 40 / t
-    near = np.linspace(max(f_lo, 1e-3 / t), knee, 20000)
-    part1 = np.trapezoid(psd(near) * (t * np.sinc(near * t)) ** 2, near) if f_lo < knee else 0.0
-    far = np.geomspace(max(knee, f_lo), max(f[-1], knee) * 10, 4000)
-    part2 = np.trapezoid(psd(far) / (2 * (math.pi * far) ** 2), far)
+    knee = 40 / min(t for _, _, t in windows)
+    span = max(start + t for _, start, t in windows) - min(start for _, start, _ in windows)
+    near = _grid(knee, span)
+    shape = sum(w * t * np.sinc(near * t) * np.exp(-2j * math.pi * near * (start + t / 2))
+                for w, start, t in windows)
+    part1 = np.trapezoid(psd(near) * np.abs(shape) ** 2, near)
+    far = np.geomspace(knee, max(f[-1], knee) * 10, 4000)
+    part2 = np.trapezoid(psd(far) * sum(w * w for w, _, _ in windows) / (2 * (math.pi * far) ** 2), far)
     return float(part1 + part2)
 
 
-# ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
-# of each crossing (t = C Vr / I, slope s = I / C) is estimated from .noise spectra:
-#   mirror      sigma_Q^2 = integral from f_lo of S_I(f) t^2 sinc^2(f t) df, sigma_t = sigma_Q / I
-#   comparator  sigma_v^2 = integral from f_lo to 1/(2 td) of S_v(f) df,    sigma_t = sigma_v / s
-# with f_lo = 1/(2 (t1 + t2)): slower noise moves t1 and t2 alike and cancels in the ratio.
-# Then sigma_N^2 = ((1 - N) sigma_t1)^2 / D^2 + ((1 + N) sigma_t2)^2 / D^2, D = t1 + t2 - T0.
-def crossing_sigma(ramp, cmp, i_ramp, c, vr, td, f_lo):
-    """(sigma_t of the mirror part, sigma_t of the comparator part), seconds, for one ramp."""
-    t = c * vr / i_ramp
-    slope = i_ramp / c
-    sigma_q = math.sqrt(window_power(*ramp, t, f_lo))
-    sigma_v = math.sqrt(band_power(*cmp, f_lo, 1 / (2 * td)))
-    return sigma_q / i_ramp, sigma_v / slope
+def crossing_power(f, density, crossings, f_hi):
+    """Variance of sum_k u_k v(tau_k), where v is a noise voltage of the given density taken
+    up to f_hi, for crossings (u_k, tau_k): the integral from 0 to f_hi of
+    density^2 |sum_k u_k exp(-j 2 pi f tau_k)|^2."""
+    if not crossings or not f_hi > 0:
+        raise NoiseError("crossings need a band f_hi > 0")
+    span = max(tau for _, tau in crossings) - min(tau for _, tau in crossings)
+    grid = _grid(f_hi, span)
+    shape = sum(u * np.exp(-2j * math.pi * grid * tau) for u, tau in crossings)
+    return float(np.trapezoid(_psd(f, density)(grid) * np.abs(shape) ** 2, grid))
 
 
 def worst_case(figures):
@@ -109,6 +112,28 @@ def worst_case(figures):
     return name, figures[name]
 
 
+# ngspice has no periodic noise analysis and its devices are silent in transient, so the noise
+# of N is estimated from .noise spectra. A crossing at t = C Vr / I (slope s = I / C) moves by
+# -Q / I for the charge Q that the noise current moves in its ramp's window, and by -v / s for
+# the comparator's input noise v at the crossing, taken up to 1/(2 td). N = (t1 - t2 - delta) /
+# (t1 + t2 - T0) moves by ((1 - N) dt1 - (1 + N) dt2) / D, so each spectrum is weighted by the
+# transfer function of that difference: ramp A's window from 0 to t1, ramp B's from t1 + td +
+# RESET on (the reset after A's crossing), and the two crossings at the ends of the windows.
+# Noise far slower than the ramps moves both alike and cancels; white noise adds in both.
+# delta is the mean of tA - tB over two pairs on the cal 1 ramps (A, B, A, B), which the same
+# transfer function weights with +-1/2; it is frozen into the offset until the next enable.
+RESET = 1e-6    # the controller's reset of the selected path before each ramp (1 us at 100 MHz)
+
+
+def ramps_variance(ramp, cmp, i_ramp, td, ramps):
+    """(mirror part, comparator part) of the variance, in s^2, of sum_k w_k t_k for ramps
+    (w_k, start_k, c_k, vr): the current's noise through each window, the comparator's at each
+    crossing."""
+    windows = [(w, start, c * vr / i_ramp) for w, start, c, vr in ramps]
+    crossings = [(w * c / i_ramp, start + c * vr / i_ramp) for w, start, c, vr in ramps]
+    return ramp_power(*ramp, windows) / i_ramp ** 2, crossing_power(*cmp, crossings, 1 / (2 * td))
+
+
 def estimate(ramp, cmp, op):
     i, cp, td, vr = op["i_ramp"], op["cp"], op["td"], op["vr"]
     t0 = 2 * cp * vr / i  # the zero calibration; delays are left out of D, which makes it shorter
@@ -116,25 +141,29 @@ def estimate(ramp, cmp, op):
     for name, x in (("x0", 0.0), ("x05", 0.5)):
         c1, c2 = C0 * (1 + x) + CPAD + cp, C0 * (1 - x) + CPAD + cp
         t1, t2 = c1 * vr / i, c2 * vr / i
-        f_lo = 1 / (2 * (t1 + t2))
-        m1, k1 = crossing_sigma(ramp, cmp, i, c1, vr, td, f_lo)
-        m2, k2 = crossing_sigma(ramp, cmp, i, c2, vr, td, f_lo)
         n = (c1 - c2) / (c1 + c2)
         d = t1 + t2 - t0
-        sigma_n = math.hypot((1 - n) * math.hypot(m1, k1), (1 + n) * math.hypot(m2, k2)) / d
-        out[f"noise_{name}_pct_fs"] = 100 * sigma_n / FS_N
-        out[f"sigma_t1_{name}_ns"] = 1e9 * math.hypot(m1, k1)
-        out[f"sigma_t1_mirror_{name}_ns"] = 1e9 * m1
-        out[f"sigma_t1_cmp_{name}_ns"] = 1e9 * k1
+        mirror, comparator = ramps_variance(ramp, cmp, i, td, [(1 - n, 0.0, c1, vr),
+                                                               (-(1 + n), t1 + td + RESET, c2, vr)])
+        out[f"noise_{name}_pct_fs"] = 100 * math.sqrt(mirror + comparator) / d / FS_N
+        out[f"noise_{name}_mirror_pct_fs"] = 100 * math.sqrt(mirror) / d / FS_N
+        out[f"noise_{name}_cmp_pct_fs"] = 100 * math.sqrt(comparator) / d / FS_N
         if x == 0:
             d0 = d
-    ccal = CC + cp
-    tcal = ccal * vr / i
-    m, k = crossing_sigma(ramp, cmp, i, ccal, vr, td, 1 / (4 * tcal))
-    sigma_delta = math.hypot(m, k)  # mean of two pairs of (tA - tB): sqrt(2 * 2 sigma^2) / 2
+            # one crossing's share at x = 0, where t1 - t2 carries two alike
+            out["sigma_t_x0_ns"] = 1e9 * math.sqrt((mirror + comparator) / 2)
+            out["sigma_t_mirror_x0_ns"] = 1e9 * math.sqrt(mirror / 2)
+            out["sigma_t_cmp_x0_ns"] = 1e9 * math.sqrt(comparator / 2)
+    ccal = CC + cp  # Cc with X and path A's node; path B's node, a few fF more in cal 1, is left out
+    period = ccal * vr / i + td + RESET
+    mirror, comparator = ramps_variance(ramp, cmp, i, td, [(sign * 0.5, k * period, ccal, vr)
+                                                           for k, sign in enumerate((1, -1, 1, -1))])
+    sigma_delta = math.sqrt(mirror + comparator)
     out["noise_pct_fs"] = worst_case({key: out[key] for key in ("noise_x0_pct_fs", "noise_x05_pct_fs")})[1]
     out["cal_noise_pct_fs"] = 100 * sigma_delta / d0 / FS_N
     out["sigma_delta_ns"] = 1e9 * sigma_delta
+    out["sigma_delta_mirror_ns"] = 1e9 * math.sqrt(mirror)
+    out["sigma_delta_cmp_ns"] = 1e9 * math.sqrt(comparator)
     return out
 
 
