@@ -55,10 +55,14 @@ PB selects the path.
 | cal 2 | both sensor switches open: T0 = t0a + t0b | 2 x 1.6 us |
 | conversion | sensor A, then sensor B: t1, t2, then the divide (29 clocks) | 53.3 us at x = +0.5 |
 
-The first code comes 173 to 209 us after EN rises, and a conversion at x = +0.5 repeats every
-53 to 62 us (corners below). The conversion period grows with the sensor's total capacitance
-CA + CB, pads included: about 2 us + (CA + CB + 2 Cp) VR / I + 2 td + 0.3 us, with Cp about
-50 fF and I about 40 nA.
+The first code comes 192.7 to 235.2 us after EN rises, and a conversion at x = +0.5 repeats
+every 53 to 62 us (corners below). The conversion period grows with the sensor's total
+capacitance CA + CB, pads included: about 2 us + (CA + CB + 2 Cp) VR / I + 2 td + 0.3 us, with
+Cp about 50 fF and I about 40 nA.
+
+Release RST_N and raise EN only once AVDD is within 1.08 to 1.32 V with IREF and VR applied;
+the first-code time counts from then. A calibration that starts while the supply ramps fails
+with ERR and restarts, which delays the first code.
 
 VALID rises about 290 ns after the B crossing, during the next conversion's first reset.
 CODE and OVR are loaded 14 clocks before VALID and CODE_RAW with it; all three hold until the
