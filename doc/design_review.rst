@@ -55,20 +55,20 @@ Plan review
      - medium
      - Two cal 1 pairs averaged; the noise bench prints the frozen part.
      - Noise bench, tt and slow_hot (estimate from .noise).
-     - cal_noise 0.0190 (tt), 0.0172 (slow_hot) % FS rms
+     - cal_noise 0.0251 (tt), 0.0224 (slow_hot) % FS rms
      - yes
    * - DR-5 The mirror's noise budget was under the thermal floor.
      - medium
      - Mirror budget 11 ns a 38 us ramp; the noise row is the worst of x = 0 and +0.5.
      - Noise bench with the whole core; mirror bench sigmat_38us_ns.
-     - noise 0.0312 (tt), 0.0286 (slow_hot) % FS rms; mirror alone 11.3 ns (extracted, tt) against 11
+     - noise 0.0410 (tt), 0.0371 (slow_hot) % FS rms; mirror alone 11.3 ns (extracted, tt) against 11
      - product row yes; block budget missed by 0.3 ns (design notes)
    * - DR-6 The comparator's noise was integrated over the wrong band.
      - high
-     - Input noise integrated from 1/(2 (t1 + t2)) to 1/(2 td); tests on white and 1/f
-       spectra.
+     - Input noise up to 1/(2 td), weighted by the difference of the two crossings; tests on
+       white and 1/f spectra.
      - Noise bench; tests/test_noise_estimate.py.
-     - comparator part of one crossing 4.7 ns at x = 0, tt
+     - comparator part of one crossing 5.1 ns at x = 0, tt
      - yes
    * - DR-7 Seventy whole-circuit transients would not fit in CI.
      - medium
@@ -101,7 +101,7 @@ Plan review
      - A calibration error restarts calibration with CAL_DONE low; delta and T0 held to
        limits; ERR clears only with CAL_DONE high.
      - Logic bench: CMP high at the start of each of the six calibration ramps, a time-out in
-       cal 2 A, |delta| over 2 % of tA, an abort in every phase.
+       cal 2 A, \|delta\| over 2 % of tA, an abort in every phase.
      - every case restarts and recovers with a correct code; 0 failures
      - yes
 
@@ -131,13 +131,13 @@ Second review
      - medium
      - Goal: offset before rounding plus three times cal_noise at most 0.1 % FS.
      - Goal offset_3cal_noise_pct_fs of fincat.toml.
-     - 0.024 + 3 x 0.0190 = 0.081 % FS
-     - yes
+     - 0.0495 + 3 x 0.0251 = 0.125 % FS (run of fincat.toml on 202d6f8)
+     - the goal stands; missed (pending, R8-1)
    * - R2-3 The noise estimate left out the bias splitter.
      - low
      - The noise bench drives the mirror from the transistor fincat_bias.
      - Noise bench.
-     - noise 0.0312 (tt), 0.0286 (slow_hot) % FS rms with the splitter in
+     - noise 0.0410 (tt), 0.0371 (slow_hot) % FS rms with the splitter in
      - yes
 
 Review of the first circuit
@@ -362,16 +362,16 @@ with the drawn core.
      - yes
    * - R8-1 The offset's statistical figure took the worst of a few samples.
      - medium
-     - Goals of |mean| + 3 sqrt(sigma^2 + cal_noise^2) at each corner, from rows of the mean
+     - Goals of \|mean\| + 3 sqrt(sigma^2 + cal_noise^2) at each corner, from rows of the mean
        and sigma of the signed offset before rounding; the worst sample plus three cal_noise
        beside them.
      - Sweep at the four corners, 10 samples each (goals offset_3sigma_CORNER).
      - 0.076 (tt), 0.090 (slow_cold), 0.076 (slow_hot), 0.106 (fast_hot) % FS; worst sample
-       plus three cal_noise 0.095 % FS. On the core extracted whole (CI run of 8a42f4c), after
-       three recorded attempts: 0.064, 0.091, 0.077, 0.105; worst sample plus three cal_noise
-       0.107
-     - no at fast_hot, and the worst-sample goal on the new draws (both pending; design notes
-       name the term to cut)
+       plus three cal_noise 0.095 % FS. On the core extracted whole, after three recorded
+       attempts, with the noise estimate of 202d6f8 (run of fincat.toml on that commit): 0.080,
+       0.104, 0.092, 0.117; worst sample plus three cal_noise 0.125
+     - no at slow_cold and fast_hot, and the worst-sample goal (all three pending; design notes
+       name the terms to cut)
    * - R8-2 offset_stretch ran at tt alone and was called met.
      - low
      - The locked row runs at every corner; the README and signoff/pending print it as missed.
@@ -438,7 +438,7 @@ with an empty HOME under ``env -i``, 1,398 s on 8 cores).
        more than the blocks alone), 1.82 fF on each pad;
        core_path_match 0.4 ns at most (8 ns); X one Metal3 run of about 34 um, 0.074 fF to the
        mirror's EN_A strip it crosses; every row of fincat.toml met
-     - yes; the two offset goals stay pending (R8-1)
+     - yes; the offset goals stay pending (R8-1)
    * - R5-5 One fault was caught by 13 ns: circuit_sizing read 413 ns against td_spread's 400.
      - low
      - The review table prints each fault's margin. circuit_sizing became the Miller capacitor
@@ -450,6 +450,30 @@ with an empty HOME under ``env -i``, 1,398 s on 8 cores).
        least 28.5, all four corners outside (at most 26.8 nA, 6 % under); circuit_sizing:
        596 ns (slow_hot) against 400, all four corners outside (at least 525 ns, 31 % over);
        layout_contact: LVS, 14 nets against 13 (no margin, a net split)
+     - yes
+
+Review of the noise estimate
+----------------------------
+
+Figures of this section come from ``signoff run signoff/fincat.toml`` on commit 202d6f8 in a
+clean clone with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 30 22 14 8
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Figure
+     - Holds
+   * - N-1 Each crossing's spectrum was cut below 1/(2 (t1 + t2)), dropping half the ramp
+       current's noise.
+     - medium
+     - Spectra weighted by the transfer function of t1 - t2 and delta.
+     - Noise bench and its tests.
+     - noise 0.0410 % FS rms
      - yes
 
 Review of the second-stage plan: the vernier mode

@@ -82,12 +82,15 @@ analog core is the one extracted leaf (capacitance only): the four blocks and th
 between them as drawn in layout/fincat_core.tcl, with the controller's RTL acting in the run.
 The sweep runs at the four corners and in 10 fixed-seed mismatch samples at each corner;
 figures are the worst over them. Every figure of today's mode is the same as before the
-vernier mode was added. Verdict: SIGNOFF OPEN for fincat, because two goals of the project's
-own are missed (the offset from its distribution at fast_hot, and the worst sample plus three
-cal_noise), the controller's area row is missed with the vernier mode, and the vernier sweep
-gives no figures; all stand in signoff/pending. The five drawn blocks' configurations, the
-core's included, end in SIGNOFF PASS, and fincat_vernier in SIGNOFF OPEN: every row met on
-its schematic, and the block not drawn yet. In that run the planted fault logic_delta_sign
+vernier mode was added. The noise, cal_noise and the offset goals that add cal_noise come from
+`signoff run signoff/fincat.toml` on commit 202d6f8 in a clean clone with an empty HOME, whose
+noise estimate weighs each spectrum by the transfer function of t1 - t2; every other figure of
+fincat.toml in that run is the same as below. Verdict: SIGNOFF OPEN for fincat, because three
+goals of the project's own are missed (the offset from its distribution at slow_cold and at
+fast_hot, and the worst sample plus three cal_noise), the controller's area row is missed with
+the vernier mode, and the vernier sweep gives no figures; all stand in signoff/pending. The
+five drawn blocks' configurations, the core's included, end in SIGNOFF PASS, and
+fincat_vernier in SIGNOFF OPEN: every row met on its schematic, and the block not drawn yet. In that run the planted fault logic_delta_sign
 did not apply to the changed controller; its patch was then made anew on it (the logic bench
 gives 5 failures with it on a copy).
 
@@ -99,7 +102,7 @@ gives 5 failures with it on a copy).
 | conversion_time | 61.36 us (slow_hot); 53.05 us at tt | <= 75 | all four | extracted core | met |
 | first_code | 235.2 us (slow_hot); 198.1 us at tt | <= 300 | all four | extracted core | met |
 | supply_current | 3.50 uA analog | <= 8 | tt | extracted core | met |
-| noise | 0.0318 % FS rms (tt), 0.0306 (slow_hot) | <= 0.05 | tt, slow_hot | extracted core, estimate from .noise | met |
+| noise | 0.0410 % FS rms (tt), 0.0371 (slow_hot) | <= 0.05 | tt, slow_hot | extracted core, estimate from .noise | met |
 | model_agreement | 0.0389 % FS (slow_cold); 0.0025 to 0.0389 | <= 0.1 | all four | model against extracted core | met |
 | function_tt | 0.317 % FS | <= 1 | tt | extracted core | met |
 | function | 0.317 % FS at every corner | <= 1 | all four | extracted core | met |
@@ -110,9 +113,9 @@ gives 5 failures with it on a copy).
 | flow_setup, flow_hold, flow_route | +0.614 ns, +0.101 ns, 0 violations | >= 0, >= 0, 0 | - | routed controller, slow and fast Liberty, 5 % derate | met |
 | offset_stretch (stretch) | 0.061 % FS in 5 of 40 samples (slow_cold sample 2 worst) | <= 0.05 | all four, 10 samples each | extracted core | missed |
 | model_inl_stretch (stretch) | 0.0217 % FS (fast_hot), 129 points before rounding | <= 0.05 | all four | model | met |
-| cal_noise (own, stretch) | 0.0193 % FS rms (tt), 0.0183 (slow_hot) | <= 0.033 | tt, slow_hot | extracted core, estimate from .noise | met |
-| goal: worst sample before rounding + 3 cal_noise | 0.1075 % FS (fast_hot sample 4, 0.0495) | <= 0.1 | - | extracted core | missed (pending) |
-| goals: \|mean\| + 3 sqrt(sigma^2 + cal_noise^2) | 0.064 (tt), 0.091 (slow_cold), 0.077 (slow_hot), 0.105 (fast_hot) % FS | <= 0.1 | each corner, 10 samples | extracted core | missed at fast_hot (pending) |
+| cal_noise (own, stretch) | 0.0251 % FS rms (tt), 0.0224 (slow_hot) | <= 0.033 | tt, slow_hot | extracted core, estimate from .noise | met |
+| goal: worst sample before rounding + 3 cal_noise | 0.1247 % FS (fast_hot sample 4, 0.0495) | <= 0.1 | - | extracted core | missed (pending) |
+| goals: \|mean\| + 3 sqrt(sigma^2 + cal_noise^2) | 0.080 (tt), 0.104 (slow_cold), 0.092 (slow_hot), 0.117 (fast_hot) % FS | <= 0.1 | each corner, 10 samples | extracted core | missed at slow_cold and fast_hot (pending) |
 | clock_edge (own) | 0 half periods at slow_cold | 0 | slow_cold | extracted core | met |
 | controller_power (own) | 164.2 uW over a conversion in today's mode, from the controller's own gate-level activity | <= 190 | typical Liberty | routed | met |
 | controller_annotated (own) | 100 % of pins | >= 99 | typical Liberty | routed | met |

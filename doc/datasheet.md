@@ -123,7 +123,9 @@ Bench sensor: Ca, Cb = 2 pF (1 +- x), each behind 1 kOhm with 0.5 pF of pad to A
 - extracted core: the analog core extracted whole from its layout (capacitance only), the four
   blocks and the wiring between them (sweep, noise and model benches of `signoff run
   signoff/fincat.toml`, in the CI run of commit 791a970); the sweep and the model bench's
-  transistor run hold the whole circuit with the controller's RTL
+  transistor run hold the whole circuit with the controller's RTL. The two noise rows and the
+  offset goals that add the calibration noise come from the same configuration's run on
+  commit 202d6f8, whose other figures repeat those of 791a970
 - model: the real-number model with the controller in Icarus, its parameters extracted at the
   same corner (model bench)
 - routed: the controller after the stock OpenROAD flow, its power from its own gate-level
@@ -143,16 +145,17 @@ Bench sensor: Ca, Cb = 2 pF (1 +- x), each behind 1 kOhm with 0.5 pF of pad to A
 | ramp current (nA) | 40.5 | 39.4 | 34.9 | 39.9 | 28.5 min | extracted core |
 | comparator delay at 10 mV/us (ns) | 418 | 405 | 464 | 425 | 500 | extracted core |
 | T0/tA (%) | 5.2 | 4.4 | 4.9 | 6.2 | 40 (CAL_DONE) | extracted core |
-| noise of N (% FS rms, estimate) | 0.0318 | | 0.0306 | | 0.05 | extracted core |
-| frozen calibration noise (% FS rms, estimate) | 0.0193 | | 0.0183 | | | extracted core |
+| noise of N (% FS rms, estimate) | 0.0410 | | 0.0371 | | 0.05 | extracted core |
+| frozen calibration noise (% FS rms, estimate) | 0.0251 | | 0.0224 | | | extracted core |
 | analog supply current (uA) | 3.50 | | | | 8 | extracted core |
 
 In 10 mismatch samples at each of the four corners the offset is at most one code
 (0.061 % FS, in 5 of the 40 samples), 0.049 % FS at most before rounding and 0.085 % FS
 uncalibrated. From the distribution of the signed offset before rounding at each corner,
-|mean| + 3 sqrt(sigma^2 + cal_noise^2) is 0.064 % FS at tt, 0.091 at slow_cold, 0.077 at
-slow_hot and 0.105 at fast_hot, where it misses 0.1 % FS; the worst sample plus three times
-the frozen calibration noise is 0.107 % FS, which misses too. Both stand in signoff/pending.
+|mean| + 3 sqrt(sigma^2 + cal_noise^2) is 0.080 % FS at tt, 0.104 at slow_cold, 0.092 at
+slow_hot and 0.117 at fast_hot, so it misses 0.1 % FS at slow_cold and fast_hot. The worst
+sample plus three times the frozen calibration noise is 0.125 % FS, which misses too. All three
+stand in signoff/pending.
 The first code comes after a warm-up ramp that is not stored, so that every cal 1 ramp
 follows a crossing as every conversion does.
 
@@ -181,9 +184,13 @@ corner.
 
 The noise current into the ramp node from the whole core and the comparator's input noise at
 its trip point, from .noise (noise bench, extracted). ngspice has no periodic noise analysis,
-so the noise of N is an estimate: each spectrum is integrated through the window of each ramp
-(tools/noise_estimate.py). The worst of x = 0 and x = +0.5 is given. The calibration noise is
-frozen into the offset until the next enable.
+so the noise of N is an estimate (tools/noise_estimate.py). Each spectrum is weighted by the
+transfer function of t1 - t2, the current's through the two ramps' windows and the
+comparator's at the two crossings, so noise much slower than a conversion cancels and white
+noise adds from both ramps. The worst of x = 0 and x = +0.5 is given. At x = 0 and tt the ramp
+current gives 0.0367 % FS rms of it and the comparator 0.0183. The calibration noise, weighted
+the same way over the four cal 1 ramps of delta, is frozen into the offset until the next
+enable.
 
 ## Supply and power
 
@@ -242,13 +249,13 @@ blocks extracted alone).
 ## Budgets outside the rows
 
 Every row of the specification is met in the run named above. One budget of the plan is
-missed, and one is met with little margin:
+missed, and two are met with little margin:
 
 - The controller has 4,856 cells (53,627 um2 with the vernier mode, 33,130 um2 before it)
   against a plan of about 400 and a target of 12,000 um2; its own area row of 34,000 um2 is
   missed since the vernier mode (doc/design-notes.md).
-- The mirror's share of one crossing's noise is 7.4 ns rms at x = 0 (noise bench, extracted
-  core, tt, estimate), within its 11 ns block budget.
+- The mirror's share of one crossing's noise, the rms of t1 - t2 over sqrt(2) at x = 0, is
+  10.3 ns (noise bench, extracted core, tt, estimate), within its 11 ns block budget.
 - The comparator's delay at 10 mV/us is 467 ns at ff, 1.32 V, 85 C with wcs passives, a
   corner crossing outside the sign-off corners (`make crossings`, doc/crossings.md, not rerun
   since the blocks were first drawn), against its 500 ns

@@ -37,13 +37,16 @@ clock edge moves no stored count (below).
 found no sixth VALID pulse (10 ns pulses through a bridge with 50 ns steps). Fix: the bench
 drops EN after the last code, and the window ends at EN's second fall.
 
-**The offset from its distribution misses 0.1 % FS at fast_hot.** The goal figure of the plan
-added three cal_noise to the worst of the 40 mismatch samples, which is not a distribution.
+**The offset from its distribution misses 0.1 % FS at fast_hot and slow_cold.** The goal
+figure of the plan added three cal_noise to the worst of the 40 mismatch samples, which is not
+a distribution.
 The goals now take |mean| + 3 sqrt(sigma^2 + cal_noise^2) of the signed offset before rounding
-over the 10 samples of each corner, with cal_noise the larger of its two corners
-(0.0191 % FS rms, tt); the worst sample plus three cal_noise stays beside them as a goal of its
-own. Each figure below is from `signoff sim signoff/fincat.toml sweep` with the cells extracted
-and CI's 10 samples (seed 1); each cell gives mean and sigma, then the goal, in % FS:
+over the 10 samples of each corner, with cal_noise the larger of its two corners; the worst
+sample plus three cal_noise stays beside them as a goal of its own. Each figure below is from
+`signoff sim signoff/fincat.toml sweep` with the cells extracted and CI's 10 samples (seed 1);
+each cell gives mean and sigma, then the goal, in % FS. The goals of the table take the
+cal_noise of the estimate before its fix (0.0191 % FS rms, tt, Benches below); the last row
+gives them again with today's 0.0251:
 
 | design | tt | slow_cold | slow_hot | fast_hot | worst + 3 cal_noise |
 |---|---|---|---|---|---|
@@ -53,6 +56,7 @@ and CI's 10 samples (seed 1); each cell gives mean and sigma, then the goal, in 
 | 3. and CA, CB of 2.0 um units (trial) | | -0.0007, 0.0187: 0.081 | | 0.0124, 0.0285: 0.115 | |
 | kept: warm-up ramp and tmax 20 ns, SA and SB as before | 0.0000, 0.0073: 0.061 | -0.0029, 0.0143: 0.074 | 0.0017, 0.0101: 0.066 | -0.0068, 0.0274: 0.107 | 0.095 |
 | the same, core extracted whole (CI run of 8a42f4c) | 0.0007, 0.0084: 0.064 | -0.0082, 0.0198: 0.091 | -0.0030, 0.0155: 0.077 | 0.0158, 0.0228: 0.105 | 0.107 |
+| the same, cal_noise 0.0251 (run of fincat.toml on 202d6f8) | 0.0007, 0.0084: 0.080 | -0.0082, 0.0198: 0.104 | -0.0030, 0.0155: 0.092 | 0.0158, 0.0228: 0.117 | 0.125 |
 
 - Attempt 1 cut the spread of the gate current at fast_hot (fincat_switches, below), but on
   CI's samples it moved the worst offset before rounding to 0.049 % FS (slow_cold samples 4
@@ -78,11 +82,11 @@ cal 1 adds, and of SA and SB behind the sensor, which it cannot see. Sizes trade
 against the other, so the next cut is a calibration path whose switches into Cc carry no
 current at the crossing. Extracting the core whole draws other samples (the kit draws each
 instance in turn), and on those the worst sample, 0.0495 % FS at fast_hot, also misses its
-goal. cal_noise falls only with more cal 1 pairs: three would meet every
-goal on these samples, but the code's factor of 3 costs two adders (about 2,000 um2 in a quick
-synthesis, past the controller_area row), and four would put the first code past its 300 us at
-slow_hot (235.2 us with the warm-up, about 50 us a pair). Both goals stay in
-signoff/pending.
+goal. cal_noise falls only with more cal 1 pairs, as one over the root of their number for
+white noise: three pairs (about 0.0205 % FS rms) would leave the fast_hot goal at about 0.108
+and four (about 0.0177) at about 0.103, and four would also put the first code past its
+300 us at slow_hot (235.2 us with the warm-up, about 50 us a pair). The goals at slow_cold and
+fast_hot and the worst-sample goal stay in signoff/pending.
 
 **The first cal 1 ramp ran short.** At slow_cold, nominal, the first cal 1 A ramp after the
 settle crossed 2 half periods (10 ns) before the other three cal 1 ramps, which agreed to
@@ -545,6 +549,24 @@ current of cal 1 came out 0.6 % low at tt (40.34 nA against 40.58 nA in the late
 Fix: the first release follows the controller's own 32 us settle, and the windows were
 widened (above). The model's 2048 N at x = +0.25 moved from 0.27 to 0.02 codes from the
 transistors' (model bench, tt, extracted).
+
+**The noise estimate dropped about half of the ramp current's noise.** tools/noise_estimate.py
+took each crossing alone and cut its spectrum below 1/(2 (t1 + t2)), to stand for slow noise
+that moves t1 and t2 alike. White noise in two disjoint ramp windows does not cancel, and a
+window t long passes about half of its white-noise power below 1/(4 t), which is that cut at
+x = 0. The cal 1 term had the same cut at 1/(4 tcal). The tests checked windows and bands one
+crossing at a time and none checked the variance of t1 - t2. A test of the estimate at x = 0
+with white current noise S gave 0.0241 % FS rms where var(t1 - t2) = S t / I^2 gives 0.0331.
+Fix: each spectrum is weighted by the transfer function of (1 - N) t1 - (1 + N) t2, the
+current's over the two ramps' windows (B's starting td and the 1 us reset after A's crossing)
+and the comparator's at the two crossings, and for delta over the four cal 1 ramps with
+weights of +-1/2. In the noise bench on the extracted core (run of fincat.toml on 202d6f8)
+the noise of N went from 0.0318 to 0.0410 % FS rms at tt and from 0.0306 to 0.0371 at
+slow_hot, and cal_noise from 0.0193 to 0.0251 and from 0.0183 to 0.0224. The ramp current
+gives 0.0367 of the 0.0410 and the comparator 0.0183. The noise row (0.05) and cal_noise
+(0.033) are still met, but the offset goal at slow_cold, which read 0.091, now reads 0.104
+and joins the fast_hot and worst-sample goals in signoff/pending (Whole circuit and benches).
+The noise and cal_noise figures of earlier notes come from the estimate before this fix.
 
 ## fincat_vernier and the vernier mode
 
