@@ -125,12 +125,12 @@ def worst_case(figures):
 RESET = 1e-6    # the controller's reset of the selected path before each ramp (1 us at 100 MHz)
 
 
-def ramps_variance(ramp, cmp, i_ramp, td, ramps):
+def ramps_variance(ramp, cmp, i_ramp, vr, td, ramps):
     """(mirror part, comparator part) of the variance, in s^2, of sum_k w_k t_k for ramps
-    (w_k, start_k, c_k, vr): the current's noise through each window, the comparator's at each
-    crossing."""
-    windows = [(w, start, c * vr / i_ramp) for w, start, c, vr in ramps]
-    crossings = [(w * c / i_ramp, start + c * vr / i_ramp) for w, start, c, vr in ramps]
+    (w_k, start_k, c_k) to vr: the current's noise through each window, the comparator's at
+    each crossing."""
+    windows = [(w, start, c * vr / i_ramp) for w, start, c in ramps]
+    crossings = [(w * c / i_ramp, start + c * vr / i_ramp) for w, start, c in ramps]
     return ramp_power(*ramp, windows) / i_ramp ** 2, crossing_power(*cmp, crossings, 1 / (2 * td))
 
 
@@ -143,8 +143,8 @@ def estimate(ramp, cmp, op):
         t1, t2 = c1 * vr / i, c2 * vr / i
         n = (c1 - c2) / (c1 + c2)
         d = t1 + t2 - t0
-        mirror, comparator = ramps_variance(ramp, cmp, i, td, [(1 - n, 0.0, c1, vr),
-                                                               (-(1 + n), t1 + td + RESET, c2, vr)])
+        mirror, comparator = ramps_variance(ramp, cmp, i, vr, td, [(1 - n, 0.0, c1),
+                                                                   (-(1 + n), t1 + td + RESET, c2)])
         out[f"noise_{name}_pct_fs"] = 100 * math.sqrt(mirror + comparator) / d / FS_N
         out[f"noise_{name}_mirror_pct_fs"] = 100 * math.sqrt(mirror) / d / FS_N
         out[f"noise_{name}_cmp_pct_fs"] = 100 * math.sqrt(comparator) / d / FS_N
@@ -156,8 +156,8 @@ def estimate(ramp, cmp, op):
             out["sigma_t_cmp_x0_ns"] = 1e9 * math.sqrt(comparator / 2)
     ccal = CC + cp  # Cc with X and path A's node; path B's node, a few fF more in cal 1, is left out
     period = ccal * vr / i + td + RESET
-    mirror, comparator = ramps_variance(ramp, cmp, i, td, [(sign * 0.5, k * period, ccal, vr)
-                                                           for k, sign in enumerate((1, -1, 1, -1))])
+    mirror, comparator = ramps_variance(ramp, cmp, i, vr, td, [(sign * 0.5, k * period, ccal)
+                                                               for k, sign in enumerate((1, -1, 1, -1))])
     sigma_delta = math.sqrt(mirror + comparator)
     out["noise_pct_fs"] = worst_case({key: out[key] for key in ("noise_x0_pct_fs", "noise_x05_pct_fs")})[1]
     out["cal_noise_pct_fs"] = 100 * sigma_delta / d0 / FS_N

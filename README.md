@@ -90,9 +90,10 @@ goals of the project's own are missed (the offset from its distribution at slow_
 fast_hot, and the worst sample plus three cal_noise), the controller's area row is missed with
 the vernier mode, and the vernier sweep gives no figures; all stand in signoff/pending. The
 five drawn blocks' configurations, the core's included, end in SIGNOFF PASS, and
-fincat_vernier in SIGNOFF OPEN: every row met on its schematic, and the block not drawn yet. In that run the planted fault logic_delta_sign
-did not apply to the changed controller; its patch was then made anew on it (the logic bench
-gives 5 failures with it on a copy).
+fincat_vernier in SIGNOFF OPEN: every row met on its schematic, and the block not drawn yet.
+In the CI run of 791a970 the planted fault logic_delta_sign did not apply to the changed
+controller; its patch was then made anew on it (the logic bench gives 5 failures with it on a
+copy).
 
 | row | figure | limit | corners | source | status |
 |---|---|---|---|---|---|
